@@ -1,0 +1,48 @@
+lo_core switch gate edges into the tia inputs
+.param fin=4.28g
+.option method=gear reltol=1e-4
+
+vdd vdda 0 {vdd}
+vcm vcm 0 0.3
+vvg vg_set 0 0.6
+rvg vg_set vg 1k
+
+ven en_set 0 pulse(0 {vdd} 3n 80p 80p 1u 2u)
+ren en_set en 100
+
+vlo_p lo_emf_p 0 dc 0 sin(0 0.3 {fin})
+vlo_n lo_emf_n 0 dc 0 sin(0 -0.3 {fin})
+rlo_p lo_emf_p lo_p 50
+rlo_n lo_emf_n lo_n 50
+
+* lnta coupling caps and tia inputs
+ccc_p rf_p 0 3.75p
+ccc_n rf_n 0 3.75p
+xload_ip bb_ip vcm 0 tia_load
+xload_in bb_in vcm 0 tia_load
+xload_qp bb_qp vcm 0 tia_load
+xload_qn bb_qn vcm 0 tia_load
+
+xdut vdda 0 en lo_p lo_n vg rf_p rf_n bb_ip bb_in bb_qp bb_qn lo_core
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(xdut.div_ip) v(xdut.div_qp) v(xdut.div_in) v(xdut.div_qn)
++ v(xdut.xswitch.g_ip) v(xdut.xswitch.g_qp) v(xdut.xswitch.g_in) v(xdut.xswitch.g_qn)
+tran 1p 28n 18n
+linearize
+let div_ip = v(xdut.div_ip)
+let div_qp = v(xdut.div_qp)
+let div_in = v(xdut.div_in)
+let div_qn = v(xdut.div_qn)
+let gate_ip = v(xdut.xswitch.g_ip)
+let gate_qp = v(xdut.xswitch.g_qp)
+let gate_in = v(xdut.xswitch.g_in)
+let gate_qn = v(xdut.xswitch.g_qn)
+wrdata iq_phase.txt div_ip div_qp div_in div_qn gate_ip gate_qp gate_in gate_qn
+rusage time
+.endc
+.end

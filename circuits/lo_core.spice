@@ -1,0 +1,44 @@
+* lo chain and mixer switches behind supply switches
+.subckt lo_core vdda vss en lo_p lo_n vg rf_p rf_n bb_ip bb_in bb_qp bb_qn
+
+* enable
+xen_n hold en vss vss sg13_lv_nmos w=2u l=0.13u          ; supply switch gate
+xen_p hold en vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2
+
+* late release
+xdelay_r hold late_rc vss rppd w=0.5u l=38u          ; 20 kohm with 50 ff, about 1 ns
+xdelay_c late_rc vss cap_cmim w=6u l=6u
+xlate1_n late_b late_rc vss vss sg13_lv_nmos w=0.5u l=0.13u   ; static, slow edge is fine
+xlate1_p late_b late_rc vdda vdda sg13_lv_pmos w=1u l=0.13u
+xlate2_n hold_late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlate2_p hold_late late_b vdda vdda sg13_lv_pmos w=1u l=0.13u
+
+* supply switches
+* The drivers get a rail of their own because their edge currents on the shared rail
+* moved the divider and input buffer enough to stop the divider at slow_cold.
+xsupply vddl hold vdda vdda sg13_lv_pmos w=160u l=0.13u ng=16   ; input buffer and divider rail
+xdecap vddl vss cap_cmim w=50u l=50u                           ; 3.8 pf against switching peaks
+xsupply_drv vdrv hold vdda vdda sg13_lv_pmos w=240u l=0.13u ng=24  ; driver rail, carries the edge currents
+xdecap_drv vdrv vss cap_cmim w=50u l=50u
+
+* chain
+xinput vdda vddl vss en hold hold_late lo_p lo_n ck ckb lo_input
+xdivider vddl vss hold hold_late ck ckb div_ip div_qp div_in div_qn divider
+xdriver vdrv vss div_ip div_qp div_in div_qn drv_ip drv_qp drv_in drv_qn lo_driver
+xswitch rf_p rf_n bb_ip bb_in bb_qp bb_qn drv_ip drv_qp drv_in drv_qn vg vg vg vg vss switch_quad
+
+* wire
+cwire_ck ck vss 10f
+cwire_ckb ckb vss 10f
+cwire_div_ip div_ip vss 5f
+cwire_div_qp div_qp vss 5f
+cwire_div_in div_in vss 5f
+cwire_div_qn div_qn vss 5f
+cwire_drv_ip drv_ip vss 20f
+cwire_drv_qp drv_qp vss 20f
+cwire_drv_in drv_in vss 20f
+cwire_drv_qn drv_qn vss 20f
+cwire_vddl vddl vss 20f
+cwire_vdrv vdrv vss 20f
+
+.ends lo_core
