@@ -68,6 +68,9 @@ let supply = v(vdda)[0]
 set supply = "$&supply"
 set gate_high = "$&gate_high"
 set gate_low = "$&gate_low"
+destroy all
+delete all
+save all
 
 * lnta output impedance at the lo harmonics
 alter @vrf[acmag] = 0

@@ -36,28 +36,25 @@ def onehot_errors(time, phases, level, period, count=16):
     """Number of the last `count` LO periods that are not one-hot in the
     order I+, Q+, I-, Q-.
 
-    A period runs from one rising edge of I+ to the next. It is one-hot when it
+    The window is the last count + 1 LO periods of the record, and a period
+    runs from one rising edge of I+ to the next. It is one-hot when it
     lasts 0.75 to 1.25 LO periods, each phase rises in it exactly once and in
-    order, at the middle of each quarter exactly the right phase is high, and
-    two phases are high together for less than a sixteenth of the period.
-    Periods missing from the window (no I+ edge) count as errors.
+    order, and at the middle of each quarter exactly the right phase is high.
+    The overlap of two phases at a hand-over is a transition, measured by
+    dead_time_overlap. Periods missing from the window (no I+ edge) count as
+    errors.
     """
     time = np.asarray(time)
     _check(time, phases)
-    start = time[-1] - count * period
+    start = time[-1] - (count + 1) * period
     if start < time[0]:
         raise EdgeError("record shorter than the one-hot window")
 
-    ip_edges = crossings(time, phases["ip"], level)
-    anchors = ip_edges[ip_edges >= start - 0.25 * period]
-    anchors = anchors[anchors <= time[-1] - 0.75 * period]
-    periods = list(zip(anchors[:-1], anchors[1:]))
-    if len(anchors) and anchors[-1] + period <= time[-1] + 0.25 * period:
-        periods.append((anchors[-1], anchors[-1] + period))
+    # the last `count` whole periods between I+ edges in the window
+    anchors = crossings(time, phases["ip"], level)
+    anchors = anchors[anchors >= start]
+    periods = list(zip(anchors[:-1], anchors[1:]))[-count:]
 
-    step = np.min(np.diff(time))
-    fine = np.arange(start - 0.25 * period, time[-1], step)
-    high = np.array([np.interp(fine, time, phases[name]) >= level for name in PHASES])
     rises = {name: crossings(time, phases[name], level) for name in PHASES}
 
     good = 0
@@ -74,12 +71,8 @@ def onehot_errors(time, phases, level, period, count=16):
         if len(order) != 4 or np.any(np.diff(order) <= 0):
             continue
         middles = begin + (np.arange(4) + 0.5) * length / 4
-        states = np.array([np.interp(middles, fine, row.astype(float)) >= 0.5 for row in high])
+        states = np.array([np.interp(middles, time, phases[name]) >= level for name in PHASES])
         if not np.array_equal(states, np.eye(4, dtype=bool)):
-            continue
-        window = (fine >= begin) & (fine < end)
-        together = np.count_nonzero(high[:, window].sum(axis=0) >= 2) * step
-        if together >= length / 16:
             continue
         good += 1
     return max(count - good, 0)
@@ -152,4 +145,5 @@ def dead_time_overlap(time, phases, level, start=0.0):
     if seen == 0:
         raise EdgeError("no hand-over in the window")
     return dead, overlap
+
 

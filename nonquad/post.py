@@ -68,6 +68,7 @@ def frontend():
     divider = {name: columns[f"div_{name}"] for name in PHASES}
     gates = {name: columns[f"gate_{name}"] for name in PHASES}
     errors = onehot_errors(time, divider, vdd / 2, PERIOD)
+    _, divider_overlap = dead_time_overlap(time, divider, vdd / 2, FIRST[0])
     dead, overlap = dead_time_overlap(time, gates, vcm + SWITCH_THRESHOLD, FIRST[0])
     lnta_share = mean_power(time, columns["i_lnta"], 1.0, *SECOND) / mean_power(
         time, columns["i_vdda"], 1.0, *SECOND)
@@ -78,6 +79,7 @@ def frontend():
     show("power_mw", 1e3 * power_second)
     show("power_window_gap_pct", 100 * power_gap)
     show("onehot_errors", errors)
+    show("divider_overlap_ps", 1e12 * divider_overlap)
     show("dead_time_ps", 1e12 * dead)
     show("overlap_ps", 1e12 * overlap)
     show("vg", level(time, columns, "vg", *SECOND))
@@ -99,9 +101,13 @@ def iq_phase():
     start = time[-1] - 16 * period
     late = time >= start
     middle = sum((wave[late].max() + wave[late].min()) / 2 for wave in gates.values()) / 4
-    swing = max(wave[late].max() for wave in divider.values())
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise SystemExit("SIGNOFF_VDD is not set")
     dead, overlap = dead_time_overlap(time, gates, middle, start)
-    show("onehot_errors", onehot_errors(time, divider, swing / 2, period))
+    _, divider_overlap = dead_time_overlap(time, divider, vdd / 2, start)
+    show("onehot_errors", onehot_errors(time, divider, vdd / 2, period))
+    show("divider_overlap_ps", 1e12 * divider_overlap)
     show("error_deg", iq_error_deg(time, gates, middle, start))
     show("gate_mid_v", middle)
     show("dead_time_ps", 1e12 * dead)

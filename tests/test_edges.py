@@ -73,3 +73,11 @@ def test_worst_overlap_in_either_order(name):
     dead, overlap = dead_time_overlap(time, phases, LEVEL)
     assert overlap == pytest.approx(15e-12, abs=0.3e-12)
     assert dead == 0
+
+
+def test_hand_over_overlap_is_measured_not_counted_as_one_hot_fault():
+    # a 20 ps and a 40 ps hand-over are both transitions, and both are measured
+    for name, expected in (("edges_overlap_short.txt", 20e-12), ("edges_overlap_long.txt", 40e-12)):
+        time, phases = load(name)
+        assert onehot_errors(time, phases, LEVEL, PERIOD) == 0
+        assert dead_time_overlap(time, phases, LEVEL)[1] == pytest.approx(expected, abs=0.3e-12)

@@ -70,6 +70,12 @@ def edge_cases():
     write_record(HERE / "edges_overlap_qn.txt", time,
                  four_phase(time, widths=[width, width, width + 15e-12, width + 6e-12]))
 
+    # one hand-over of 20 ps (under a sixteenth of the period) and one of 40 ps
+    write_record(HERE / "edges_overlap_short.txt", time,
+                 four_phase(time, widths=[width + 20e-12, width, width + 20e-12, width]))
+    write_record(HERE / "edges_overlap_long.txt", time,
+                 four_phase(time, widths=[width, width + 40e-12, width, width]))
+
 
 def baseband(name, phase_deg, scale=1.0, f_rf=F_LO, swap_pn=False, swap_iq=False, drop=None):
     """RF of 10 mV amplitude and TIA currents of a 26.7 mS front end."""
