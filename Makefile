@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LO_CORNERS := tt_4p22 tt_4p34 slow_cold_4p34 fs_cold_4p22 fs_cold_4p34 \
 	sf_cold_4p22 sf_cold_4p34 sf_hot_4p22 sf_hot_4p34
 
-.PHONY: all venv test check cases lo-corners clean
+.PHONY: all venv test check lnta cases lo-corners clean
 
 all: venv
 	signoff sim signoff/nonquad.toml frontend --corner tt
@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(PY) -m pytest -q tests
 
-check: test
+check: test lnta
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -29,6 +29,13 @@ check: test
 	$(PY) -m nonquad.cputime build/signoff; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# pin Gm of the LNTA block at each corner, printed beside the sign-off rows
+lnta: venv
+	@for corner in tt slow_cold slow_hot fast_hot fs_cold; do \
+		signoff sim signoff/nonquad.toml lnta --corner $$corner 2>&1 | grep "^lnta $$corner:" \
+			|| { echo "lnta $$corner: no figures"; exit 1; }; \
+	done
 
 cases: venv
 	$(PY) tests/cases/make_cases.py

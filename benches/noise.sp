@@ -1,5 +1,5 @@
 nonquad noise estimate, lnta at 2140 MHz and switch plus tia with one phase held on
-.option reltol=1e-4
+.option method=gear reltol=1e-4
 
 vdd vdda 0 {vdd}
 ven en_set 0 {vdd}
@@ -53,13 +53,19 @@ xtl_qn lo_bb_qn cm_model 0 tia_load
 * reference input for the noise runs
 vnref nref 0 dc 0 ac 1
 rnref nref 0 1k noisy=0
-xtia_i vdda 0 en ib_tia_i bb_ip bb_in out_ip out_in vcm_bb tia
-xtia_q vdda 0 en ib_tia_q bb_qp bb_qn out_qp out_qn vcm_bb tia
+ven_tia en_tia_set 0 {vdd}
+ren_tia en_tia_set en_tia 1k
+xtia_i vdda 0 en_tia ib_tia_i bb_ip bb_in out_ip out_in vcm_bb tia
+xtia_q vdda 0 en_tia ib_tia_q bb_qp bb_qn out_qp out_qn vcm_bb tia
 xload_i out_ip out_in 0 bb_load cl=5p rl=20k
 xload_q out_qp out_qn 0 bb_load cl=5p rl=20k
 
 .control
 set num_threads=1
+
+* gate levels of the running lo_core
+* The held-on tias stay disabled in this transient, which otherwise crawls at fs_cold.
+alter ven_tia dc = 0
 save v(vdda) v(xlo.xswitch.g_ip)
 tran 2p 20n 12n
 meas tran gate_high max v(xlo.xswitch.g_ip) from=15n to=20n
@@ -71,6 +77,7 @@ set gate_low = "$&gate_low"
 destroy all
 delete all
 save all
+alter ven_tia dc = $supply
 
 * lnta output impedance at the lo harmonics
 alter @vrf[acmag] = 0

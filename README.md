@@ -32,7 +32,7 @@ RESULTS_TABLE
 | bb_ip, bb_in, bb_qp, bb_qn | output | I and Q baseband, for a load of 0.1 to 5 pF to vss on each pin and at least 20 kohm differential |
 | en_bias, en_tia, en_lnta, en_lo | input | block enables, active high, until the sequencer drives them |
 
-The plan's pins pd, clk, ready and vddd belong to the sequencer, which is not built yet.
+The macro's pins pd, clk, ready and vddd come with the sequencer, which is not built yet.
 
 ## Use
 
