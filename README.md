@@ -18,7 +18,28 @@ Nonquad is the receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic and was made by the clean-clone CI run of 2026-12-19 (`.ci/run`, which runs `signoff run signoff/nonquad.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold of the sign-off configuration. Nothing is drawn or extracted yet, and the model does not exist yet.
+
+| Figure | tt | Worst corner | Limit | From |
+|---|---|---|---|---|
+| Conversion transconductance Gc, RF pins to TIA inputs, tone at the LO | 33.0 mS | 26.2 mS (slow_hot) | at least 10 mS | schematic, whole circuit |
+| Divider periods not one-hot, last 16 LO periods | 0 | 0 (every corner) | 0 | schematic, whole circuit |
+| Receive power | 22.8 mW | 37.2 mW at fast_hot (no limit there) | at most 32 mW at tt | schematic, whole circuit |
+| Power-down supply current, LO driven | | 2.21 uA (fast_hot) | at most 10 uA at fast_hot | schematic, whole circuit |
+| DSB noise figure at 2 MHz (.noise estimate) | 4.23 dB | 6.66 dB (slow_hot) | at most 7 dB | schematic, LNTA and held-on switch with TIAs |
+| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -4.71 to +4.14 deg | (tt only) | within 1.5 deg | schematic, lo_core with TIA inputs, missed |
+| Differential phase margin, lowest loop, both loads | 62.5 deg | 57.9 deg (fast_hot) | at least 45 deg | schematic, biquad |
+| Common-mode phase margin, lowest loop, both loads | 64.2 deg | 61.0 deg (fast_hot) | at least 45 deg | schematic, biquad |
+| Bias start-up to 95% | 20 ns | 33 ns (slow_hot) | at most 1000 ns | schematic, bias |
+| TIA start-up to 10 mV of vcm_bb | 160 ns | 239 ns (slow_cold) | at most 1000 ns | schematic, biquad |
+| S11 across the band (stretch) | -18.9 dB | -12.2 dB (slow_cold) | at most -10 dB | schematic, balun and LNTA |
+| Conversion gain, gain spread, wake-up, model agreement, image rejection | | | | not built (model) |
+
+The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.04 dB and 0.02% at every corner. Without a row it also prints the switch gate dead time (0 at every corner), the gate overlap at the switch threshold (38 to 84 ps) and the divider hand-over overlap (22 to 41 ps). The LNTA block's pin Gm at 2140 MHz is 73.9 mS at tt and 59.9 to 83.2 mS over the corners (`make lnta`). The I/Q phase row, the model, the sequencer and the drawn core are open, and `signoff/pending` gives each reason.
+
+![LO phases at tt](doc/figures/lo_phases_tt.png)
+
+The divider outputs and switch gates at tt above come from the frontend bench's record of the same CI run, drawn by `python -m nonquad.plots`.
 
 ## Ports
 
