@@ -85,12 +85,12 @@ def _edge_table(time, phases, level, start):
     if len(ip) < 3:
         raise EdgeError("fewer than three I+ edges in the window")
     period = float(np.mean(np.diff(ip)))
+    edges = {name: crossings(time, phases[name], level) for name in PHASES[1:]}
     rows = []
     for anchor in ip[:-1]:
         row = [anchor]
         for name in PHASES[1:]:
-            edges = crossings(time, phases[name], level)
-            after = edges[(edges > anchor) & (edges <= anchor + period)]
+            after = edges[name][(edges[name] > anchor) & (edges[name] <= anchor + period)]
             if len(after) != 1:
                 raise EdgeError(f"phase {name} has {len(after)} rising edges in a period")
             row.append(after[0])

@@ -43,7 +43,7 @@ def run_folder():
 
 
 def level(time, columns, name, begin, end):
-    """Mean of a slow node over a window, such as the supply."""
+    """Mean of a record column over a window, such as the supply."""
     return mean_power(time, columns[name], 1.0, begin, end)
 
 
@@ -70,8 +70,7 @@ def frontend():
     errors = onehot_errors(time, divider, vdd / 2, PERIOD)
     _, divider_overlap = dead_time_overlap(time, divider, vdd / 2, FIRST[0])
     dead, overlap = dead_time_overlap(time, gates, vcm + SWITCH_THRESHOLD, FIRST[0])
-    lnta_share = mean_power(time, columns["i_lnta"], 1.0, *SECOND) / mean_power(
-        time, columns["i_vdda"], 1.0, *SECOND)
+    lnta_share = level(time, columns, "i_lnta", *SECOND) / level(time, columns, "i_vdda", *SECOND)
 
     show("gc_ms", 1e3 * gc_second)
     show("gc_first_window_ms", 1e3 * gc_first)
@@ -85,7 +84,7 @@ def frontend():
     show("vg", level(time, columns, "vg", *SECOND))
     show("lnta_current_share_pct", 100 * lnta_share)
     for supply in SUPPLIES:
-        show(f"{supply[2:]}_ma", 1e3 * mean_power(time, columns[supply], 1.0, *SECOND))
+        show(f"{supply[2:]}_ma", 1e3 * level(time, columns, supply, *SECOND))
     if gc_gap_db > GC_AGREEMENT_DB or power_gap > POWER_AGREEMENT:
         raise SystemExit(f"windows disagree: Gc by {gc_gap_db:.3f} dB, power by "
                          f"{100 * power_gap:.2f}%, so the circuit has not settled")
@@ -126,7 +125,7 @@ def noise():
     for phase in ("ip", "in"):
         table = read_contributions(folder / f"noise_{phase}.txt")
         rows = [(noise_class(name), density**2) for name, density in table.items()
-                if name.startswith("onoise_n.") or name.startswith("onoise_r")]
+                if name != "onoise_spectrum"]
         figures[phase] = noise_figure_db(rows, lnta_total, lnta_source, held[f"zt_{phase}"],
                                          bench_temperature())
 
