@@ -64,6 +64,8 @@ Two commands set up and run everything on a fresh machine, from the project root
 | `make` | builds the Python environment under `build/` and runs the whole front end at typical, printing Gc, the one-hot count and the power |
 | `make check` | builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
+Sweeps too long for CI are make targets whose results are committed under `runs/`: `make lo-corners` runs lo_core at 4.22 and 4.34 GHz at tt, slow_cold, fs_cold and at slow NMOS with fast PMOS (sf, 1.08 V, -40 and 85 C), and fails unless every corner is one-hot (`runs/lo_corners.txt`). `make lnta` prints the LNTA block's pin Gm at the five corners and is part of `make check`.
+
 The project needs `signoff`, the sign-off command of this design flow (`signoff help`), as well as ngspice 45 with the kit's OSDI models, GNU make and Python 3 with venv. Only `SIGNOFF PASS` on the last line of a `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which holds every row that is not met yet and every part that is not built yet.
 
 ## Files
