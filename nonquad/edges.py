@@ -145,5 +145,3 @@ def dead_time_overlap(time, phases, level, start=0.0):
     if seen == 0:
         raise EdgeError("no hand-over in the window")
     return dead, overlap
-
-

@@ -100,9 +100,7 @@ def iq_phase():
     start = time[-1] - 16 * period
     late = time >= start
     middle = sum((wave[late].max() + wave[late].min()) / 2 for wave in gates.values()) / 4
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise SystemExit("SIGNOFF_VDD is not set")
+    vdd = corner_value("SIGNOFF_VDD")
     dead, overlap = dead_time_overlap(time, gates, middle, start)
     _, divider_overlap = dead_time_overlap(time, divider, vdd / 2, start)
     show("onehot_errors", onehot_errors(time, divider, vdd / 2, period))
@@ -143,12 +141,17 @@ def noise():
                                       abs(held["gate_op_in"] - held["gate_high"])))
 
 
-def bench_temperature():
-    """Temperature of the run in kelvin, from the sign-off tool's setting."""
-    value = os.environ.get("SIGNOFF_TEMP")
+def corner_value(name):
+    """A corner setting that the sign-off tool passes to the post script."""
+    value = os.environ.get(name)
     if value is None:
-        raise SystemExit("SIGNOFF_TEMP is not set")
-    return float(value) + 273.15
+        raise SystemExit(f"{name} is not set")
+    return float(value)
+
+
+def bench_temperature():
+    """Temperature of the run in kelvin."""
+    return corner_value("SIGNOFF_TEMP") + 273.15
 
 
 def noise_class(name):
