@@ -1,7 +1,9 @@
 nonquad whole front end, tone at the LO frequency
 .option method=gear reltol=1e-4
 
-vdd vdda 0 {vdd}
+* supply through its bond wire and package trace
+vdd vdd_emf 0 {vdd}
+xsupply vdd_emf vdda supply
 
 * rf port, 50 ohm through the balun
 vrf rf_emf 0 dc 0 sin(0 4m 2.14g)
@@ -43,7 +45,8 @@ save v(rf_p) v(rf_n) v(vdda) v(vg) v(xdut.vcm_bb) i(vdd)
 + v.xdut.vmeter_tia_i#branch v.xdut.vmeter_tia_q#branch
 + v(xdut.xlo.div_ip) v(xdut.xlo.div_qp) v(xdut.xlo.div_in) v(xdut.xlo.div_qn)
 + v(xdut.xlo.xswitch.g_ip) v(xdut.xlo.xswitch.g_qp) v(xdut.xlo.xswitch.g_in) v(xdut.xlo.xswitch.g_qn)
-tran 2p 195n 150n
+* the step is left to the truncation error, the record is kept on a 2 ps grid
+tran 2p 195n 150n 100p
 linearize
 let vdda = v(vdda)
 let vcm = v(xdut.vcm_bb)

@@ -1,0 +1,49 @@
+lo_core release of en_lo with the lo running
+.param fin=4.28g
+.option method=gear reltol=1e-4
+
+vdd vdd_emf 0 {vdd}
+xsupply vdd_emf vdda supply
+vcm vcm 0 0.3
+vvg vg_set 0 0.6
+rvg vg_set vg 1k
+
+ven en_set 0 pulse(0 {vdd} 3n 80p 80p 1u 2u)
+ren en_set en 100
+
+vlo_p lo_emf_p 0 dc 0 sin(0 0.3 {fin})
+vlo_n lo_emf_n 0 dc 0 sin(0 -0.3 {fin})
+rlo_p lo_emf_p lo_p 50
+rlo_n lo_emf_n lo_n 50
+
+* lnta coupling caps and tia inputs
+ccc_p rf_p 0 3.75p
+ccc_n rf_n 0 3.75p
+xload_ip bb_ip vcm 0 tia_load
+xload_in bb_in vcm 0 tia_load
+xload_qp bb_qp vcm 0 tia_load
+xload_qn bb_qn vcm 0 tia_load
+
+xdut vdda 0 en lo_p lo_n vg rf_p rf_n bb_ip bb_in bb_qp bb_qn lo_core
+
+.control
+set num_threads=1
+save v(vdda) v(xdut.ck) v(xdut.ckb)
+tran 1p 10n 0 2p
+
+* higher of ck and ckb at every instant
+let ck = v(xdut.ck)
+let ckb = v(xdut.ckb)
+let higher = (ck + ckb + abs(ck - ckb)) / 2
+let half = v(vdda)[0] / 2
+let both_low = higher lt half
+meas tran floor min higher from=2n to=10n
+meas tran both_low_time integ both_low from=2n to=10n
+let both_low_ps = both_low_time * 1e12
+let floor_v = floor
+echo "ck_ckb_floor_v = $&floor_v"
+echo "half_supply_v = $&half"
+echo "both_low_ps = $&both_low_ps"
+rusage time
+.endc
+.end
