@@ -1,5 +1,7 @@
 nonquad whole front end, tone at the LO frequency
-.option method=gear reltol=1e-4
+* trapezoidal steps under a tight truncation error, because the default error let
+* gc drift by 0.4 dB at slow_cold
+.option method=trap reltol=1e-4 trtol=1 klu
 
 * supply through its bond wire and package trace
 vdd vdd_emf 0 {vdd}
