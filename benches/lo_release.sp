@@ -28,22 +28,16 @@ xdut vdda 0 en lo_p lo_n vg rf_p rf_n bb_ip bb_in bb_qp bb_qn lo_core
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 save v(vdda) v(xdut.ck) v(xdut.ckb)
 tran 1p 10n 0 2p
-
-* higher of ck and ckb at every instant
+linearize
+let vdda = v(vdda)
 let ck = v(xdut.ck)
 let ckb = v(xdut.ckb)
-let higher = (ck + ckb + abs(ck - ckb)) / 2
-let half = v(vdda)[0] / 2
-let both_low = higher lt half
-meas tran floor min higher from=2n to=10n
-meas tran both_low_time integ both_low from=2n to=10n
-let both_low_ps = both_low_time * 1e12
-let floor_v = floor
-echo "ck_ckb_floor_v = $&floor_v"
-echo "half_supply_v = $&half"
-echo "both_low_ps = $&both_low_ps"
+wrdata lo_release.txt vdda ck ckb
 rusage time
 .endc
 .end
