@@ -24,10 +24,4 @@ xsw_qp_n rf_n g_qp bb_qn vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsw_qn_p rf_p g_qn bb_qn vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsw_qn_n rf_n g_qn bb_qp vss sg13_lv_nmos w=40u l=0.13u ng=8
 
-* wire
-cwire_g_ip g_ip vss 10f
-cwire_g_qp g_qp vss 10f
-cwire_g_in g_in vss 10f
-cwire_g_qn g_qn vss 10f
-
 .ends switch_quad
