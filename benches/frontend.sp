@@ -3,6 +3,10 @@ nonquad whole front end, tone at the LO frequency
 * gc drift by 0.4 dB at slow_cold
 .option method=trap reltol=1e-4 trtol=1 klu
 
+* levels above the drawn blocks
+.include ../circuits/nonquad.spice
+.include ../circuits/lo_core.spice
+
 * supply through its bond wire and package trace
 vdd vdd_emf 0 {vdd}
 xsupply vdd_emf vdda supply

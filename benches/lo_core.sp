@@ -3,6 +3,9 @@ lo_core bench: one-hot pulses at the switch gates from a 4.28 ghz lo
 .param fin=4.28g
 .option method=gear reltol=1e-4
 
+* levels above the drawn blocks
+.include ../circuits/lo_core.spice
+
 * supplies
 vdd vdda 0 {vdd}
 vcm vcm 0 0.3

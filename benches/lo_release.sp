@@ -2,6 +2,9 @@ lo_core release of en_lo with the lo running
 .param fin=4.28g
 .option method=gear reltol=1e-4
 
+* levels above the drawn blocks
+.include ../circuits/lo_core.spice
+
 vdd vdd_emf 0 {vdd}
 xsupply vdd_emf vdda supply
 vcm vcm 0 0.3

@@ -1,6 +1,9 @@
 lo_core enabled with no lo at its input
 .option method=gear reltol=1e-4
 
+* levels above the drawn blocks
+.include ../circuits/lo_core.spice
+
 vdd vdd_emf 0 {vdd}
 xsupply vdd_emf vdda supply
 vcm vcm 0 0.3

@@ -1,6 +1,10 @@
 nonquad power-down current with the LO input driven
 .option method=gear reltol=1e-4
 
+* levels above the drawn blocks
+.include ../circuits/nonquad.spice
+.include ../circuits/lo_core.spice
+
 vdd vdda 0 {vdd}
 
 vrf rf_emf 0 dc 0

@@ -130,10 +130,23 @@ def over_limit(table, limit=LIMIT):
                    if current > limit), reverse=True)
 
 
-def deck(stimulus, header, netlist, root, devices):
+def own_includes(stimulus, folder):
+    """Files that the stimulus deck includes, relative to its folder."""
+    paths = []
+    for line in stimulus.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = (Path(folder) / words[1]).resolve()
+            if not path.is_file():
+                raise LeakageError(f"stimulus includes a missing file {words[1]}")
+            paths.append(path)
+    return paths
+
+
+def deck(stimulus, header, netlist, root, devices, folder="."):
     """The stimulus deck with the tool's header and netlist, the bench parts,
-    and an operating point with a show of each device at the end of its
-    control block."""
+    its own includes made absolute, and an operating point with a show of
+    each device at the end of its control block."""
     lines = stimulus.splitlines()
     title, body = lines[0], lines[1:]
     if ".endc" not in [line.strip().lower() for line in body]:
@@ -142,6 +155,9 @@ def deck(stimulus, header, netlist, root, devices):
     includes += [f".include {Path(root) / part}" for part in BENCH_PARTS]
     out = [title, *includes]
     for line in body:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            line = f".include {(Path(folder) / words[1]).resolve()}"
         if line.strip().lower() == ".endc":
             out.append("op")
             out.extend(show_commands(devices))
@@ -154,8 +170,11 @@ def main(stimulus_path):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     root = Path.cwd()
-    devices = mos_devices(read_subcircuits(netlist.read_text()), "nonquad", "xdut")
-    text = deck(Path(stimulus_path).read_text(), header, netlist, root, devices)
+    stimulus = Path(stimulus_path).read_text()
+    folder = Path(stimulus_path).parent
+    sources = [netlist.read_text()] + [path.read_text() for path in own_includes(stimulus, folder)]
+    devices = mos_devices(read_subcircuits("\n".join(sources)), "nonquad", "xdut")
+    text = deck(stimulus, header, netlist, root, devices, folder)
     (folder / "run.sp").write_text(text)
 
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,

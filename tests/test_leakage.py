@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from nonquad.leakage import (LeakageError, deck, device_current, mos_devices, over_limit,
-                             read_shown, read_subcircuits)
+                             own_includes, read_shown, read_subcircuits)
 
 CASES = Path(__file__).parent / "cases"
 FIRST_N = "n.xdut.xfirst.xn1.nsg13_lv_nmos"
@@ -80,3 +80,12 @@ def test_deck_shows_each_device_after_an_operating_point():
                         f"show {FIRST_P} : ids igs igd idb isb"]
     with pytest.raises(LeakageError):
         deck("title\nvdd vdda 0 1.2\n.end\n", "h", "c", Path("/root"), [FIRST_N])
+
+
+def test_the_stimulus_includes_are_read_and_made_absolute():
+    stimulus = "title\n.include leak_netlist.spice\n.control\nop\n.endc\n.end\n"
+    assert own_includes(stimulus, CASES) == [(CASES / "leak_netlist.spice").resolve()]
+    text = deck(stimulus, "h", "c", Path("/root"), [FIRST_N], CASES)
+    assert f".include {(CASES / 'leak_netlist.spice').resolve()}" in text.splitlines()
+    with pytest.raises(LeakageError, match="missing"):
+        own_includes("title\n.include nokit.spice\n", CASES)
