@@ -21,6 +21,18 @@ xdecap vddl vss cap_cmim w=50u l=50u                           ; 3.8 pf against 
 xsupply_drv vdrv hold vdda vdda sg13_lv_pmos w=240u l=0.13u ng=24  ; driver rail, carries the edge currents
 xdecap_drv vdrv vss cap_cmim w=50u l=50u
 
+* vdda decoupling
+* Each branch has a series resistor so that the bank damps the feed inductance
+* instead of ringing with it near the LO.
+xdamp_1 vdda damp_1 vss rppd w=20u l=1u                       ; 16 ohm a branch, 4 ohm for four
+xdecap_vdda_1 damp_1 vss cap_cmim w=80u l=80u                 ; 9.6 pf, 38 pf for four
+xdamp_2 vdda damp_2 vss rppd w=20u l=1u
+xdecap_vdda_2 damp_2 vss cap_cmim w=80u l=80u
+xdamp_3 vdda damp_3 vss rppd w=20u l=1u
+xdecap_vdda_3 damp_3 vss cap_cmim w=80u l=80u
+xdamp_4 vdda damp_4 vss rppd w=20u l=1u
+xdecap_vdda_4 damp_4 vss cap_cmim w=80u l=80u
+
 * chain
 xinput vdda vddl vss en hold hold_late lo_p lo_n ck ckb lo_input
 xdivider vddl vss hold hold_late ck ckb div_ip div_qp div_in div_qn divider

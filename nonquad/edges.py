@@ -145,3 +145,21 @@ def dead_time_overlap(time, phases, level, start=0.0):
     if seen == 0:
         raise EdgeError("no hand-over in the window")
     return dead, overlap
+
+
+def on_time(time, value, level, start=0.0):
+    """Mean time from a rising crossing of level to the next falling one,
+    over the pulses that begin after start, in seconds."""
+    time, value = np.asarray(time), np.asarray(value)
+    if value.shape != time.shape or not np.all(np.isfinite(value)):
+        raise EdgeError("waveform is garbled")
+    rises = crossings(time, value, level)
+    falls = crossings(time, value, level, rising=False)
+    widths = []
+    for rise in rises[rises >= start]:
+        after = falls[falls > rise]
+        if len(after):
+            widths.append(after[0] - rise)
+    if not widths:
+        raise EdgeError("no whole pulse above level in the window")
+    return float(np.mean(widths))

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from nonquad.edges import EdgeError, PHASES, dead_time_overlap, iq_error_deg, onehot_errors
+from nonquad.edges import EdgeError, PHASES, dead_time_overlap, iq_error_deg, on_time, onehot_errors
 from nonquad.records import RecordError, read_record
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -81,3 +81,20 @@ def test_hand_over_overlap_is_measured_not_counted_as_one_hot_fault():
         time, phases = load(name)
         assert onehot_errors(time, phases, LEVEL, PERIOD) == 0
         assert dead_time_overlap(time, phases, LEVEL)[1] == pytest.approx(expected, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("name, long, longer", [("edges_overlap_in.txt", "in", "qn"),
+                                                ("edges_overlap_qn.txt", "qn", "in")])
+def test_on_time_of_each_phase(name, long, longer):
+    time, phases = load(name)
+    assert on_time(time, phases[long], LEVEL) == pytest.approx(PERIOD / 4 + 6e-12, abs=0.3e-12)
+    assert on_time(time, phases[longer], LEVEL) == pytest.approx(PERIOD / 4 + 15e-12, abs=0.3e-12)
+    assert on_time(time, phases["ip"], LEVEL, 5 * PERIOD) == pytest.approx(PERIOD / 4, abs=0.3e-12)
+
+
+def test_on_time_without_a_pulse_fails():
+    time, phases = load("edges_ideal.txt")
+    with pytest.raises(EdgeError):
+        on_time(time, phases["ip"], 2.0)
+    with pytest.raises(EdgeError):
+        on_time(time, phases["ip"][:-3], LEVEL)

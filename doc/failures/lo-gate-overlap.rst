@@ -1,0 +1,52 @@
+Switch gate overlap at the threshold
+====================================
+
+The first LO chain held each switch gate above the switch threshold (vcm_bb + 0.45 V) for 37.6% of the period at tt and 43.2% at slow_cold, so an I switch and a Q switch conducted together for 59 to 85 ps at every hand-over. Two causes added up. The divider outputs are already about 32% wide at mid-supply, because an output falls only after the next output has turned its sense device on (see the note on the one-hot count). The driver chains then widened the pulse by another 5 to 9% of the period, because in every stage the edge that starts the pulse was faster than the edge that ends it (the NMOS-heavy first stage from the note on the gate drivers at slow_cold, and the PMOS-heavy second stage).
+
+The driver now narrows the pulse instead. In the first, second and fourth stages the device that ends the pulse is the stronger one (the PMOS in the first stage, the NMOS in the second and fourth). The third stage is near balance, with an NMOS strong enough to pull its output to vss at slow_hot. The default vg is 0.5 V instead of 0.6 V, which moves the threshold higher on the gate swing. A lower vg narrows the pulse more where the gate edges are slow, which follows the divider, whose pulse is also widest at the slow corners.
+
+Several stronger skews failed at the slow corners, where the divider outputs reach only 0.9 to 1.0 V and fall slowly:
+
+- a first stage of 2/0.3 um NMOS and 4/0.13 um PMOS loaded the divider so that its outputs reached 0.88 V at slow_cold, and the first stage widened the pulse from 34% to 52%;
+- leading devices of 0.2 to 0.26 um length in the second and third stages (for matching) did not pull their outputs through at slow_cold and slow_hot, and the gates stopped switching;
+- a 54/0.2 um PMOS in the last stage gave 28 ps of dead time at slow_hot and 36 ps of overlap at tt.
+
+The bench ``iq_phase`` (schematic, package feed on vdda, no mismatch, 4.28 GHz) now reads at the switch threshold of each corner's own vcm_bb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcm_bb, V
+     - On-time, % of the period
+     - Dead time, ps
+     - Overlap, ps
+   * - tt
+     - 0.299
+     - 28.7
+     - 0
+     - 17.5
+   * - slow_cold
+     - 0.201
+     - 28.1 to 28.4
+     - 0
+     - 17.9
+   * - slow_hot
+     - 0.318
+     - 25.4 to 25.5
+     - 0
+     - 2.8
+   * - fast_hot
+     - 0.403
+     - 26.1
+     - 0
+     - 5.3
+   * - fs_cold
+     - 0.215
+     - 33.4 to 33.6
+     - 0
+     - 40.1
+
+Over the 30 mismatch samples at tt the overlap spreads from 16.5 to 25.4 ps. At slow_cold and 4.34 GHz (``make lo-corners``) the third stage no longer pulls its output below 0.21 V, the driver outputs reach only 0.87 V, and the gates show 21 ps of dead time (on-time 21.5%). A stronger third-stage NMOS (12 um) with a 30 um last-stage NMOS lost the gate pulses at that corner altogether and raised the tt overlap to 27 ps.
+
+With the chain as it is now, fs_cold still misses the hand-over window: its gates overlap by about 40 ps. At fs_cold the slow PMOS makes the ending edges of the first and third stages slow while the fast NMOS speeds the starting edges, so those two stages widen the pulse by about 1% each where they narrow it at tt, and the spread between tt and fs_cold (about 5% of the period) is larger than the window of 20 ps (4.3% of the period). A steadier vcm_bb does not help there; a chain whose narrowing does not depend on the PMOS would.

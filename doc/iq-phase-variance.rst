@@ -1,0 +1,109 @@
+I/Q phase variance by stage
+===========================
+
+The I/Q phase error is judged at the rising edges of the four switch gates, at the mid-level of the gate swing. Each gate edge is launched by a CK or CKB falling edge in lo_input, passes the divider (I+ and I- from the latch clocked by CK, Q+ and Q- from the one clocked by CKB) and four inverter stages of lo_driver, and reaches the gate through Cg. A random delay anywhere on that path moves one phase, so the error's variance is the sum of what each stage adds, together with the covariances between stages that share a cause.
+
+Split method
+------------
+
+The ``iq_phase`` bench records CK, CKB, the divider outputs, every driver stage (s1, s2, s3 and the output) and the gates. For each gate edge of the last 16 LO periods, ``nonquad.stages`` finds the edge that launched it at every tap before it: the latest edge of the right direction (falling at CK, CKB, s1 and s3, rising elsewhere) within half a period, each at its own tap's mid-level (vdd/2, and the gate swing's mid-level at the gate). The I/Q error is then written as a sum:
+
+- lo_input: the I/Q error of the CK and CKB falling edges themselves, in the formula that the row uses for the gates (Q phase less I phase less 90 degrees, each phase the mean of its plus and minus edges);
+- each later stage (divider, driver stages 1 to 4, gate coupling): the same formula applied to that stage's own delays.
+
+The terms add up to the error at the gates exactly, and the bench fails if they do not. Over the 30 fixed seeds of the row, each stage's part of the variance is cov(stage, total) / var(total), so the parts add up to 100%. A negative part means that the stage cancels some of the others. The gate coupling does this, because a driver output that falls late also crosses the higher gate mid-level later by a smaller amount.
+
+``python -m nonquad.stages FOLDER`` prints the table from the run folders of a ``signoff sim ... iq_phase --corner tt`` run with samples. The split is a measurement, with known-answer tests in ``tests/test_stages.py``.
+
+Results
+-------
+
+All figures below are from the schematic, bench ``iq_phase`` at tt with the package feed on vdda, 30 fixed-seed samples.
+
+The first LO chain (driver stages 1.5/2, 2/6, 5/15 and 12/36 um NMOS/PMOS at 0.13 um, vg 0.6 V, no decoupling on vdda):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Mean, deg
+     - Sigma, deg
+     - Part of variance
+   * - lo_input
+     - +0.316
+     - 0.864
+     - 22.5%
+   * - divider
+     - -0.109
+     - 0.388
+     - 9.0%
+   * - driver stage 1
+     - -0.133
+     - 0.551
+     - 22.5%
+   * - driver stage 2
+     - +0.103
+     - 0.548
+     - 24.3%
+   * - driver stage 3
+     - +0.010
+     - 0.558
+     - 21.9%
+   * - driver stage 4
+     - -0.118
+     - 0.426
+     - 10.8%
+   * - gate coupling
+     - -0.063
+     - 0.314
+     - -11.0%
+   * - total
+     - +0.005
+     - 1.724
+     - 3 sigma -5.17 to +5.18 deg
+
+The chain as it is now (driver stages 1.5/2.5, 4/6, 8/15 and 26/36 um NMOS/PMOS, the first NMOS 0.2 um long and the rest 0.13 um, vg 0.5 V, damped decoupling on vdda):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Mean, deg
+     - Sigma, deg
+     - Part of variance
+   * - lo_input
+     - +0.008
+     - 0.876
+     - 22.5%
+   * - divider
+     - +0.098
+     - 0.373
+     - 7.8%
+   * - driver stage 1
+     - -0.080
+     - 0.531
+     - 23.9%
+   * - driver stage 2
+     - -0.019
+     - 0.683
+     - 31.0%
+   * - driver stage 3
+     - -0.064
+     - 0.323
+     - 14.2%
+   * - driver stage 4
+     - +0.031
+     - 0.386
+     - 10.7%
+   * - gate coupling
+     - -0.069
+     - 0.217
+     - -10.0%
+   * - total
+     - -0.094
+     - 1.427
+     - 3 sigma -4.37 to +4.19 deg
+
+The sigma fell from 1.72 to 1.43 degrees, mostly in the third driver stage and the gate coupling, whose edges are now faster. It is still more than four times what 3 sigma within 1 degree allows, and the row (within 1.5 degrees on the extracted core) is not met. lo_input and the second driver stage now hold half of the variance.
+
+Single-device runs at tt with one channel length raised by its 2 nm sigma put most of the driver and divider variance in the short PMOS devices that start an edge. The note on the I/Q phase spread from the channel length spread lists them, and the longer devices that were tried and why they were not kept.
