@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LO_CORNERS := tt_4p22 tt_4p34 slow_cold_4p34 fs_cold_4p22 fs_cold_4p34 \
 	sf_cold_4p22 sf_cold_4p34 sf_hot_4p22 sf_hot_4p34
 
-.PHONY: all venv test check lnta cases lo-corners clean
+.PHONY: all venv test check lnta cases layout lo-corners iq-phase-200 crossed-corners noise-impedance power-down-devices lo-states vg-sweep clean
 
-all: venv
+all: venv layout
 	signoff sim signoff/nonquad.toml frontend --corner tt
 
 venv: $(VENV)/.done
@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(PY) -m pytest -q tests
 
-check: test lnta
+check: test layout lnta
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -40,16 +40,118 @@ lnta: venv
 cases: venv
 	$(PY) tests/cases/make_cases.py
 
-# divider at the band edges and the skewed corners, one corner at a time because
-# each designer-mode run empties its folder; every corner must be one-hot
+# drawn divider and switch quad, written to build/layout by KLayout's Python
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout
+
+# divider at the band edges and the skewed corners, two corners at a time, each
+# in its own folder because a designer-mode run empties its folder; every corner
+# must be one-hot
 lo-corners: venv
 	@mkdir -p runs
 	@echo "# lo_core one-hot count and gate edges, written by make lo-corners" > runs/lo_corners.txt
-	@printf '%s\n' $(LO_CORNERS) | xargs -I{} sh -c \
-		'signoff sim benches/sweeps/lo_corners.toml iq_phase --corner {} --samples 0 2>&1 | grep "^iq_phase {}:" || echo "iq_phase {}: no figures"' \
+	@printf '%s\n' $(LO_CORNERS) | xargs -P 2 -I{} sh -c \
+		'signoff sim benches/sweeps/lo_corners.toml iq_phase --corner {} --samples 0 -j 1 --out build/signoff/lo_corners_{} 2>&1 | grep "^iq_phase {}:" || echo "iq_phase {}: no figures"' \
 		| sort >> runs/lo_corners.txt
 	@cat runs/lo_corners.txt
 	@! grep -v '^#' runs/lo_corners.txt | grep -v 'onehot_errors=0,'
+
+# I/Q phase error of 200 fixed-seed samples at each corner, about 3.3 CPU hours a
+# corner; a sample that printed no figure is counted as failed
+IQ_200_CORNERS := tt slow_cold fs_cold
+
+iq-phase-200: venv
+	@mkdir -p runs
+	@echo "# iq_phase error_deg over 200 fixed-seed samples, schematic, written by make iq-phase-200" > runs/iq_phase_200.txt
+	@for corner in $(IQ_200_CORNERS); do \
+		signoff sim signoff/nonquad.toml iq_phase --corner $$corner --samples 200 -j 2 \
+			--out build/signoff/iq200_$$corner > build/iq200_$$corner.log 2>&1; \
+		status=$$?; \
+		line=$$($(PY) -m nonquad.stages --summary build/signoff/iq200_$$corner/spec/iq_phase 200 1.5 2>&1); \
+		echo "iq_phase_200 $$corner: $$line signoff_status=$$status" >> runs/iq_phase_200.txt; \
+	done
+	@cat runs/iq_phase_200.txt
+	@! grep -v '^#' runs/iq_phase_200.txt | grep -qv 'verdict=met '
+
+# each block's shortest bench at the crossings of process, supply, temperature and
+# passives that the locked corners leave out, judged against the locked rows
+CROSSED := sf_cold,sf_hot,ff_low_hot,ss_high_cold,tt_wcs,tt_bcs,ss_bcs_cold,ss_bcs_hot,ff_wcs_hot
+CROSSED_BENCHES := bias_startup lnta iq_phase stability tia_startup noise power_down
+
+crossed-corners: venv
+	@mkdir -p runs
+	@status=0; signoff sim benches/sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
+		--samples 0 --out build/signoff/crossed > build/crossed.log 2>&1 || status=$$?; \
+	{ echo "# block benches at the crossed corners, written by make crossed-corners"; \
+		echo "# signoff sim exit status $$status"; \
+		grep -E '^[a-z_0-9]+ [a-z_0-9]+: ' build/crossed.log | sort; echo; \
+		grep -E '^row ' build/crossed.log; echo; \
+		cat build/signoff/crossed/spec/table.md; } > runs/crossed_corners.txt; \
+	cat runs/crossed_corners.txt; exit $$status
+
+# baseband impedance of the running circuit from a 20 MHz injection into the I TIA
+# inputs, against the noise bench's at the same corner; both must agree within 20%
+NOISE_IMPEDANCE_CORNERS := tt slow_cold slow_hot
+
+noise-impedance: venv
+	@mkdir -p runs
+	@echo "# injection and noise bench, schematic, written by make noise-impedance" > runs/noise_impedance.txt
+	@for corner in $(NOISE_IMPEDANCE_CORNERS); do \
+		signoff sim benches/sweeps/noise_impedance.toml injection noise --corner $$corner -j 2 \
+			--out build/signoff/nz_impedance_$$corner > build/nz_impedance_$$corner.log 2>&1; \
+		echo "# $$corner: signoff sim exit status $$?" >> runs/noise_impedance.txt; \
+		grep -E "^(injection|noise) $$corner: " build/nz_impedance_$$corner.log >> runs/noise_impedance.txt \
+			|| echo "# $$corner: no figures" >> runs/noise_impedance.txt; \
+	done
+	@status=0; $(PY) -m nonquad.noise runs/noise_impedance.txt $(NOISE_IMPEDANCE_CORNERS) \
+		> build/nz_impedance_check.txt || status=1; \
+	sed 's/^/# /' build/nz_impedance_check.txt >> runs/noise_impedance.txt; \
+	cat runs/noise_impedance.txt; exit $$status
+
+# every device above 10 nA in power-down at fast_hot
+power-down-devices: venv
+	@mkdir -p runs
+	@status=0; signoff sim signoff/nonquad.toml power_down --corner fast_hot \
+		--out build/signoff/power_down_devices > build/power_down_devices.log 2>&1 || status=$$?; \
+	{ echo "# power_down at fast_hot, every device above 10 nA, written by make power-down-devices"; \
+		echo "# signoff sim exit status $$status"; \
+		grep -E '^(power_down|row) ' build/power_down_devices.log; \
+		grep -E '^over 10 nA' build/signoff/power_down_devices/spec/power_down/fast_hot/command.log; \
+	} > runs/power_down_devices.txt; cat runs/power_down_devices.txt; exit $$status
+
+# after en_lo is released with the LO running, ck and ckb may be below half the
+# supply together no longer than at their crossings in steady operation; with no
+# LO, ck and ckb must sit within 60 mV of the rails and the divider outputs must
+# move by less than 100 mV, at the five corners
+lo-states: venv
+	@mkdir -p runs
+	@status=0; signoff sim benches/sweeps/lo_states.toml lo_release --corner slow_cold,fs_cold,tt \
+		--out build/signoff/lo_release > build/lo_release.log 2>&1 || status=$$?; \
+	signoff sim benches/sweeps/lo_states.toml no_lo --corner tt,slow_cold,slow_hot,fast_hot,fs_cold \
+		--out build/signoff/no_lo > build/no_lo.log 2>&1 || status=$$?; \
+	{ echo "# lo_core after en_lo with the LO running and with no LO, written by make lo-states"; \
+		echo "# signoff sim exit status $$status"; \
+		grep -hE '^(lo_release|no_lo) ' build/lo_release.log build/no_lo.log | sort; \
+	} > runs/lo_states.txt; cat runs/lo_states.txt; \
+	awk '/^lo_release / {split($$0, f, /both_low_release_ps=|both_low_steady_ps=/); \
+			if (f[2] + 0 > f[3] + 0) bad=1} \
+		/^no_lo / {split($$0, f, /rail_gap_mv=|divider_swing_mv=/); \
+			if (f[2] + 0 > 60 || f[3] + 0 > 100) bad=1} \
+		END {exit bad}' runs/lo_states.txt || status=1; exit $$status
+
+# gc, power, gate dead time and overlap, and the noise figure against the vg pin
+VG_VALUES := 0.4,0.45,0.5,0.55,0.6
+
+vg-sweep: venv
+	@mkdir -p runs
+	@status=0; signoff sim signoff/nonquad.toml frontend noise --corner tt,slow_cold \
+		--at vgate=$(VG_VALUES) --out build/signoff/vg_sweep > build/vg_sweep.log 2>&1 || status=$$?; \
+	{ echo "# frontend and noise against vg, schematic, written by make vg-sweep"; \
+		echo "# signoff sim exit status $$status"; \
+		grep -E '^(frontend|noise) ' build/vg_sweep.log | sort; \
+	} > runs/vg_sweep.txt; cat runs/vg_sweep.txt; exit $$status
 
 clean:
 	rm -rf build

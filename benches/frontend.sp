@@ -1,4 +1,5 @@
 nonquad whole front end, tone at the LO frequency
+.param vgate=0.5
 * trapezoidal steps under a tight truncation error, because the default error let
 * gc drift by 0.4 dB at slow_cold
 .option method=trap reltol=1e-4 trtol=1 klu
@@ -23,7 +24,7 @@ rlo_p lo_emf_p lo_p 50
 rlo_n lo_emf_n lo_n 50
 
 * switch gate bias
-vvg vg_set 0 0.6
+vvg vg_set 0 {vgate}
 rvg vg_set vg 1k
 
 * enables: bias, tia and lnta on from the start, lo raised at 3 ns

@@ -9,7 +9,7 @@ lo_core bench: one-hot pulses at the switch gates from a 4.28 ghz lo
 * supplies
 vdd vdda 0 {vdd}
 vcm vcm 0 0.3
-vvg vg_source 0 0.6
+vvg vg_source 0 0.5
 rvg vg_source vg 1k
 
 * enable edge

@@ -8,7 +8,7 @@ lo_core release of en_lo with the lo running
 vdd vdd_emf 0 {vdd}
 xsupply vdd_emf vdda supply
 vcm vcm 0 0.3
-vvg vg_set 0 0.6
+vvg vg_set 0 0.5
 rvg vg_set vg 1k
 
 ven en_set 0 pulse(0 {vdd} 3n 80p 80p 1u 2u)

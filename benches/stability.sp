@@ -91,10 +91,32 @@ foreach k 1 2 3 4
   let tdm_ph = cph(tdm)*180/pi
   let tcm_db = db(tcm)
   let tcm_ph = cph(tcm)*180/pi
+
+  * A failed meas keeps the last loop's value, so every figure starts from a mark.
+  let fdm = -1
+  let fcm = -1
+  let pdm = 1000
+  let pcm = 1000
   meas ac fdm when tdm_db=0 fall=last
-  meas ac pdm find tdm_ph at=fdm
   meas ac fcm when tcm_db=0 fall=last
+  if fdm < 0
+    echo "error: loop $k has no differential crossing"
+    quit 1
+  end
+  if fcm < 0
+    echo "error: loop $k has no common-mode crossing"
+    quit 1
+  end
+  meas ac pdm find tdm_ph at=fdm
   meas ac pcm find tcm_ph at=fcm
+  if pdm > 999
+    echo "error: loop $k has no differential phase at its crossing"
+    quit 1
+  end
+  if pcm > 999
+    echo "error: loop $k has no common-mode phase at its crossing"
+    quit 1
+  end
   let pmd = 180 + pdm
   let pmc = 180 + pcm
   let fdm_mhz = fdm/1e6

@@ -5,12 +5,12 @@ xinvn enb en vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 $ minimum, drives gates 
 xinvp enb en vdda vdda sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1 $ minimum, drives gates only
 
 * input stage
-xswt tails enb vdda vdda sg13_lv_pmos w=52e-6 l=0.13e-6 ng=4 $ 10 uA/um, so every mirror sees the same drop
-xtail cs ib tails vdda sg13_lv_pmos w=208e-6 l=1e-6 ng=104 $ 26x the ib diode, 0.52 mA
-xin1 d1 inp cs vdda sg13_lv_pmos w=800e-6 l=0.4e-6 ng=80 $ weak inversion for noise and headroom
-xin2 d2 inn cs vdda sg13_lv_pmos w=800e-6 l=0.4e-6 ng=80 $ weak inversion for noise and headroom
-xld1 d1 x vss vss sg13_lv_nmos w=28.9e-6 l=1e-6 ng=14 $ 7.2x the cm diode, long for low gm and noise
-xld2 d2 x vss vss sg13_lv_nmos w=28.9e-6 l=1e-6 ng=14 $ 7.2x the cm diode, long for low gm and noise
+xswt tails enb vdda vdda sg13_lv_pmos w=104e-6 l=0.13e-6 ng=8 $ 10 uA/um, so every mirror sees the same drop
+xtail cs ib tails vdda sg13_lv_pmos w=416e-6 l=1e-6 ng=208 $ 52x the ib diode, 1.04 mA, sets the input noise
+xin1 d1 inp cs vdda sg13_lv_pmos w=2400e-6 l=0.4e-6 ng=240 $ weak inversion and area against thermal and flicker noise
+xin2 d2 inn cs vdda sg13_lv_pmos w=2400e-6 l=0.4e-6 ng=240 $ weak inversion and area against thermal and flicker noise
+xld1 d1 x vss vss sg13_lv_nmos w=55e-6 l=1e-6 ng=27 $ 13.75x the cm diode, long for low gm and noise
+xld2 d2 x vss vss sg13_lv_nmos w=55e-6 l=1e-6 ng=27 $ 13.75x the cm diode, long for low gm and noise
 cwd1 d1 vss 20f $ wire
 cwd2 d2 vss 20f $ wire
 
@@ -30,8 +30,8 @@ xdrv1 outp d1 vss vss sg13_lv_nmos w=41.7e-6 l=1e-6 ng=20 $ load density, 0.4 mA
 xdrv2 outn d2 vss vss sg13_lv_nmos w=41.7e-6 l=1e-6 ng=20 $ load density, 0.4 mA
 xrz1 d1 z1 vss rppd w=2e-6 l=4.4e-6 $ 600 ohm, zero moved into the left half plane
 xrz2 d2 z2 vss rppd w=2e-6 l=4.4e-6 $ 600 ohm, zero moved into the left half plane
-xcc1 z1 outp cap_cmim w=50e-6 l=50e-6 $ miller, 3.8 pF
-xcc2 z2 outn cap_cmim w=50e-6 l=50e-6 $ miller, 3.8 pF
+xcc1 z1 outp cap_cmim w=71e-6 l=71e-6 $ miller, 7.6 pF, the same gbw with twice the input gm
+xcc2 z2 outn cap_cmim w=71e-6 l=71e-6 $ miller, 7.6 pF, the same gbw with twice the input gm
 cwo1 outp vss 30f $ wire
 cwo2 outn vss 30f $ wire
 

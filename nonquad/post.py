@@ -9,10 +9,14 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from nonquad.baseband import CHANNELS, conversion_gm, mean_power, window_disagreement
-from nonquad.edges import PHASES, dead_time_overlap, iq_error_deg, onehot_errors
-from nonquad.noise import T0, noise_figure_db
+from nonquad.edges import PHASES, dead_time_overlap, iq_error_deg, on_time, onehot_errors
+from nonquad.noise import (T0, injected_impedance, noise_class, noise_factor_parts,
+                           noise_figure_db)
 from nonquad.records import read_record
+from nonquad.stages import STAGES, stage_shares, trace_edges
 
 F_LO = 2.14e9
 PERIOD = 1 / F_LO
@@ -26,9 +30,21 @@ POWER_AGREEMENT = 0.01
 SUPPLIES = ("i_bias", "i_lnta", "i_lo", "i_tia_i", "i_tia_q")
 DIVIDER = tuple(f"div_{name}" for name in PHASES)
 GATES = tuple(f"gate_{name}" for name in PHASES)
+CHAIN = tuple(f"{stage}_{name}" for stage in ("s1", "s2", "s3", "out") for name in PHASES)
 
 # switch turn-on above the baseband common mode, for dead time and overlap
 SWITCH_THRESHOLD = 0.45
+
+# noise bench: TIA outputs against vcm_bb, held-on gate against its on level
+OUTPUT_GAP = 0.010
+GATE_GAP = 0.050
+BENCH_SHARE = 1e-3
+NOISE_SHARES = ("lnta", "switch", "resistor", "opamp1", "opamp2", "cmfb", "bias")
+
+# injection: one 20 MHz period a window, from 100 ns after en_lo
+F_INJECT = 20e6
+INJECT_WINDOWS = ((103e-9, 153e-9), (153e-9, 203e-9))
+INJECT_AGREEMENT = 0.05
 
 
 def show(name, value):
@@ -69,7 +85,8 @@ def frontend():
     gates = {name: columns[f"gate_{name}"] for name in PHASES}
     errors = onehot_errors(time, divider, vdd / 2, PERIOD)
     _, divider_overlap = dead_time_overlap(time, divider, vdd / 2, FIRST[0])
-    dead, overlap = dead_time_overlap(time, gates, vcm + SWITCH_THRESHOLD, FIRST[0])
+    threshold = vcm + SWITCH_THRESHOLD
+    dead, overlap = dead_time_overlap(time, gates, threshold, FIRST[0])
     lnta_share = level(time, columns, "i_lnta", *SECOND) / level(time, columns, "i_vdda", *SECOND)
 
     show("gc_ms", 1e3 * gc_second)
@@ -81,6 +98,9 @@ def frontend():
     show("divider_overlap_ps", 1e12 * divider_overlap)
     show("dead_time_ps", 1e12 * dead)
     show("overlap_ps", 1e12 * overlap)
+    for name in PHASES:
+        show(f"on_time_{name}_pct", 100 * on_time(time, gates[name], threshold, FIRST[0]) / PERIOD)
+    show("switch_threshold_v", threshold)
     show("vg", level(time, columns, "vg", *SECOND))
     show("lnta_current_share_pct", 100 * lnta_share)
     for supply in SUPPLIES:
@@ -91,9 +111,11 @@ def frontend():
 
 
 def iq_phase():
-    """I/Q error of the switch gate edges, and the one-hot count, dead time
-    and overlap of the same run, over its last 16 LO periods."""
-    time, columns = read_record(run_folder() / "iq_phase.txt", (*DIVIDER, *GATES))
+    """I/Q error of the switch gate edges and its share from each stage of the
+    LO chain, with the one-hot count, dead time, overlap and on-time of the
+    same run, over its last 16 LO periods."""
+    names = ("vdda", "vcm", "vg", "i_lo", "ck", "ckb", *DIVIDER, *CHAIN, *GATES)
+    time, columns = read_record(run_folder() / "iq_phase.txt", names)
     period = 2 / float(os.environ.get("SIGNOFF_FIN", 2 * F_LO))
     gates = {name: columns[f"gate_{name}"] for name in PHASES}
     divider = {name: columns[f"div_{name}"] for name in PHASES}
@@ -101,44 +123,145 @@ def iq_phase():
     late = time >= start
     middle = sum((wave[late].max() + wave[late].min()) / 2 for wave in gates.values()) / 4
     vdd = corner_value("SIGNOFF_VDD")
-    dead, overlap = dead_time_overlap(time, gates, middle, start)
+    vcm = float(np.mean(columns["vcm"][late]))
+    threshold = vcm + SWITCH_THRESHOLD
+    dead, overlap = dead_time_overlap(time, gates, threshold, start)
     _, divider_overlap = dead_time_overlap(time, divider, vdd / 2, start)
+    error = iq_error_deg(time, gates, middle, start)
+
+    # the chain from ck and ckb to the gates, each tap at its own mid-level
+    clock = {"ip": columns["ck"], "qp": columns["ckb"], "in": columns["ck"], "qn": columns["ckb"]}
+    taps = [(clock, vdd / 2, False), (divider, vdd / 2, True)]
+    for stage, rising in zip(("s1", "s2", "s3", "out"), (False, True, False, True)):
+        taps.append(({name: columns[f"{stage}_{name}"] for name in PHASES}, vdd / 2, rising))
+    taps.append((gates, middle, True))
+    edges, chain_period = trace_edges(time, taps, start)
+    shares = stage_shares(edges, chain_period)
+
     show("onehot_errors", onehot_errors(time, divider, vdd / 2, period))
     show("divider_overlap_ps", 1e12 * divider_overlap)
-    show("error_deg", iq_error_deg(time, gates, middle, start))
+    show("error_deg", error)
+    for stage, share in zip(STAGES, shares):
+        show(f"stage_{stage}_deg", share)
     show("gate_mid_v", middle)
+    show("vcm_bb", vcm)
+    show("vg", float(np.mean(columns["vg"][late])))
+    show("switch_threshold_v", threshold)
     show("dead_time_ps", 1e12 * dead)
     show("overlap_ps", 1e12 * overlap)
+    for name in PHASES:
+        show(f"on_time_{name}_pct", 100 * on_time(time, gates[name], threshold, start) / period)
+    show("lo_core_ma", 1e3 * float(np.mean(columns["i_lo"][late])))
+    show("vdda_min_v", float(np.min(columns["vdda"][late])))
+    if abs(sum(shares) - error) > 1e-6:
+        raise SystemExit(f"stage shares add up to {sum(shares):.6f} deg, the gates read {error:.6f}")
 
 
 def noise():
     folder = run_folder()
+    check_operating_points(folder / "run.log")
     held = read_scalars(folder / "held.txt")
-    lnta = read_contributions(folder / "noise_lnta.txt")
+    temperature = bench_temperature()
     rload = held["rload"]
+    lnta = read_contributions(folder / "noise_lnta.txt")
+    lnta_rows = [(noise_class(name, carrier=True), density**2 / (4 * rload**2))
+                 for name, density in lnta.items() if name != "onoise_spectrum"]
     lnta_total = lnta["onoise_spectrum"] ** 2 / (4 * rload**2)
-    lnta_source = lnta["onoise_rrf"] ** 2 / (4 * rload**2)
+    lnta_source = sum(density for kind, density in lnta_rows if kind == "source")
 
-    figures = {}
+    for phase in ("ip", "in"):
+        vcm = held[f"vcm_bb_{phase}"]
+        gap = max(abs(held[f"out_{name}_{phase}"] - vcm) for name in PHASES)
+        if gap > OUTPUT_GAP:
+            raise SystemExit(f"{phase} held on: a TIA output sits {1e3 * gap:.1f} mV from "
+                             f"vcm_bb at the noise operating point")
+
+    # switches conduct for their measured on-time, overlap included
+    duty = held["on_share"]
+    figures, parts = {}, {}
     for phase in ("ip", "in"):
         table = read_contributions(folder / f"noise_{phase}.txt")
         rows = [(noise_class(name), density**2) for name, density in table.items()
                 if name != "onoise_spectrum"]
-        figures[phase] = noise_figure_db(rows, lnta_total, lnta_source, held[f"zt_{phase}"],
-                                         bench_temperature())
+        zt = held[f"zt_{phase}"]
+        figures[phase] = noise_figure_db(rows, lnta_total, lnta_source, zt, temperature, duty)
+        parts[phase] = noise_factor_parts(rows, lnta_rows, zt, temperature, duty)
+        factor = 1 + sum(parts[phase].values())
+        if not math.isclose(10 * math.log10(factor), figures[phase], abs_tol=1e-3):
+            raise SystemExit(f"{phase} held on: class parts give {10 * math.log10(factor):.3f} dB, "
+                             f"the whole {figures[phase]:.3f} dB")
+        if parts[phase]["bench"] > BENCH_SHARE * factor:
+            raise SystemExit(f"{phase} held on: testbench parts add {parts[phase]['bench']:.3g} "
+                             f"to the noise factor")
 
-    show("nf_db", max(figures.values()))
+    worst = max(figures, key=figures.get)
+    show("nf_db", figures[worst])
     show("nf_ip_db", figures["ip"])
     show("nf_in_db", figures["in"])
     show("nf_phase_gap_db", abs(figures["ip"] - figures["in"]))
-    reference = lnta_source * T0 / bench_temperature()
+    reference = lnta_source * T0 / temperature
     show("nf_lnta_db", 10 * math.log10((lnta_total - lnta_source + reference) / reference))
+    show("noise_factor", 1 + sum(parts[worst].values()))
+    for kind in NOISE_SHARES:
+        show(f"f_{kind}", parts[worst][kind])
     show("zbb_ohm", held["zbb"])
+    show("zbb_imag_ohm", held["zbb_im"])
+    show("q_share_pct", 100 * held["q_share"])
+    show("i_network_ua", 1e6 * held["i_network"])
     show("rsw_pair_ohm", held["rsw_pair"])
-    show("zt_kohm", held["zt_ip"] / 1e3)
-    show("gate_high_v", held["gate_high"])
-    show("gate_op_gap_mv", 1e3 * max(abs(held["gate_op_ip"] - held["gate_high"]),
-                                      abs(held["gate_op_in"] - held["gate_high"])))
+    show("zt_kohm", held[f"zt_{worst}"] / 1e3)
+    show("gate_on_v", held["gate_on"])
+    show("gate_on_in_v", held["gate_on_in"])
+    show("gate_low_v", held["gate_low"])
+    show("gate_peak_v", held["gate_peak"])
+    show("on_share_pct", 100 * held["on_share"])
+    gate_gap = max(abs(held["gate_op_ip"] - held["gate_on"]), abs(held["gate_op_in"] - held["gate_on"]))
+    show("gate_op_gap_mv", 1e3 * gate_gap)
+    if gate_gap > GATE_GAP:
+        raise SystemExit(f"the held-on gate sits {1e3 * gate_gap:.0f} mV from its on level")
+
+
+def injection():
+    """Baseband impedance of the running circuit from a 20 MHz current
+    injected into the I TIA inputs, over two windows that must agree, and
+    the supply power of the same run with the RF tone off."""
+    names = ("v_ip", "v_in", "vcm", "i_ip", "i_in", "i_qp", "i_qn", "gate_ip", "gate_in",
+             "vdda", "i_vdda", *SUPPLIES)
+    time, columns = read_record(run_folder() / "injection.txt", names)
+    readings = [injected_impedance(time, columns, F_INJECT, begin, end) for begin, end in INJECT_WINDOWS]
+    (z_first, share_first), (z_second, share_second) = readings
+    gap = abs(z_second.real / z_first.real - 1)
+
+    vcm = level(time, columns, "vcm", *INJECT_WINDOWS[1])
+    late = time >= INJECT_WINDOWS[1][0]
+    gate = columns["gate_ip"][late]
+    above = gate > vcm + SWITCH_THRESHOLD
+    show("zinj_ohm", z_second.real)
+    show("zinj_imag_ohm", z_second.imag)
+    show("zinj_first_window_ohm", z_first.real)
+    show("zinj_window_gap_pct", 100 * gap)
+    show("q_share_pct", 100 * share_second)
+    show("q_share_first_window_pct", 100 * share_first)
+    show("gate_on_v", gate[above].mean())
+    show("on_share_pct", 100 * above.mean())
+    vdd = level(time, columns, "vdda", *INJECT_WINDOWS[1])
+    show("power_mw", 1e3 * mean_power(time, columns["i_vdda"], vdd, *INJECT_WINDOWS[1]))
+    for supply in SUPPLIES:
+        show(f"{supply[2:]}_ma", 1e3 * level(time, columns, supply, *INJECT_WINDOWS[1]))
+    if gap > INJECT_AGREEMENT:
+        raise SystemExit(f"windows disagree on the impedance by {100 * gap:.1f}%, so the circuit "
+                         f"has not settled")
+
+
+def check_operating_points(log):
+    """A failed operating point silently becomes a transient one, which can
+    leave the op-amps anywhere, so any sign of it fails the bench."""
+    if not log.exists():
+        raise SystemExit(f"{log}: missing")
+    for line in log.read_text(errors="replace").splitlines():
+        lowered = line.lower()
+        if "stepping failed" in lowered or "transient op" in lowered:
+            raise SystemExit(f"{log}: operating point did not converge: {line.strip()}")
 
 
 def corner_value(name):
@@ -152,15 +275,6 @@ def corner_value(name):
 def bench_temperature():
     """Temperature of the run in kelvin."""
     return corner_value("SIGNOFF_TEMP") + 273.15
-
-
-def noise_class(name):
-    """Class of a device's noise by its instance path."""
-    if ".xsw.xsw_" in name:
-        return "switch"
-    if ".nr1" in name or name.startswith("onoise_r"):
-        return "resistor"
-    return "opamp"
 
 
 def read_scalars(path):
@@ -198,7 +312,7 @@ def read_contributions(path):
     return totals
 
 
-BENCHES = {"frontend": frontend, "iq_phase": iq_phase, "noise": noise}
+BENCHES = {"frontend": frontend, "iq_phase": iq_phase, "noise": noise, "injection": injection}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
