@@ -107,3 +107,5 @@ The chain as it is now (driver stages 1.5/2.5, 4/6, 8/15 and 26/36 um NMOS/PMOS,
 The sigma fell from 1.72 to 1.43 degrees, mostly in the third driver stage and the gate coupling, whose edges are now faster. It is still more than four times what 3 sigma within 1 degree allows, and the row (within 1.5 degrees on the extracted core) is not met. lo_input and the second driver stage now hold half of the variance.
 
 Single-device runs at tt with one channel length raised by its 2 nm sigma put most of the driver and divider variance in the short PMOS devices that start an edge. The note on the I/Q phase spread from the channel length spread lists them, and the longer devices that were tried and why they were not kept.
+
+That narrowing chain was withdrawn because it lost the gate pulses at slow_cold in the whole circuit (see the note on the gate drivers below the corner supply), so the driver is again the first chain of the first table, with the damped decoupling on vdda and vg at 0.5 V.

@@ -50,3 +50,5 @@ The bench ``iq_phase`` (schematic, package feed on vdda, no mismatch, 4.28 GHz) 
 Over the 30 mismatch samples at tt the overlap spreads from 16.5 to 25.4 ps. At slow_cold and 4.34 GHz (``make lo-corners``) the third stage no longer pulls its output below 0.21 V, the driver outputs reach only 0.87 V, and the gates show 21 ps of dead time (on-time 21.5%). A stronger third-stage NMOS (12 um) with a 30 um last-stage NMOS lost the gate pulses at that corner altogether and raised the tt overlap to 27 ps.
 
 With the chain as it is now, fs_cold still misses the hand-over window: its gates overlap by about 40 ps. At fs_cold the slow PMOS makes the ending edges of the first and third stages slow while the fast NMOS speeds the starting edges, so those two stages widen the pulse by about 1% each where they narrow it at tt, and the spread between tt and fs_cold (about 5% of the period) is larger than the window of 20 ps (4.3% of the period). A steadier vcm_bb does not help there; a chain whose narrowing does not depend on the PMOS would.
+
+The narrowing chain was withdrawn. It had no supply margin at slow_cold (see the note on the gate drivers below the corner supply), and in the whole circuit, whose vdda sits a few mV lower behind the package feed, it dropped gate pulses at slow_cold (frontend bench, schematic: 354 ps of dead time, the two read-out windows 0.10 dB apart). The driver is back at the sizes of the first landing, with the damped decoupling on vdda and vg at 0.5 V kept. In the frontend bench at slow_cold, tt and fs_cold (schematic, package feed, vg 0.5 V) that chain gives no dead time and 64, 49 and 71 ps of overlap, so the hand-over window of 20 ps is not met. A chain that narrows the pulse must first get a divider that swings close to the rail at slow_cold.
