@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design. Each row below is a failing case that a reviewer showed, its severity, what was done about it, and the test or run that covers it. A case whose cover is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed twice before design, and the first landing once after it (cases L1 to L4). Each row below is a failing case that a reviewer showed, its severity, what was done about it, and the test or run that covers it. A case whose cover is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was reviewed twice before design. Each row below is a failing case that
    * - R1
      - Scaling every switch-plus-TIA noise source by the 25% duty read the TIA share of the noise factor four times too low, and a held-on switch that sees only Cc gives the op-amp a noise gain near 1 instead of about 8.
      - high
-     - Only the LNTA carrier noise goes through the mixer's (sqrt(2)/pi)^2 per sideband, both sidebands counted. Switch channel noise is weighted by the time a switch pair connects the TIA (two phases of 25%). Feedback resistor, op-amp and CMFB noise are not weighted. The held-on switch's RF side is ended in the baseband impedance of the switched RF network, computed at each corner from the LNTA output impedance at the odd LO harmonics and the switch resistance.
-     - ``tests/test_noise.py`` (feedback resistors alone return 8kT R_F, a noiseless LNTA returns the TIA noise unchanged) and bench ``noise`` at every corner (baseband impedance 318 to 537 ohm differential, 423 ohm at tt). The whole-circuit injection that checks that impedance within 20% is not built yet (pending).
+     - Only the LNTA carrier noise goes through the mixer's (sqrt(2)/pi)^2 per sideband, both sidebands counted, and it enters at the TIA inputs. Switch channel noise is weighted by the measured on-time of a gate. Feedback resistor, op-amp and CMFB noise are not weighted. The held-on switch's RF side is ended in the baseband impedance that the bench measures at 39.6 MHz in a running lo_core on a second LNTA.
+     - ``tests/test_noise.py`` (feedback resistors alone return 8kT R_F, a noiseless LNTA returns the TIA noise unchanged, class shares, duty weighting, injection fit) and bench ``noise`` at every corner. ``make noise-impedance`` injects 20 MHz into the I TIA inputs of the running whole circuit at tt, slow_cold and slow_hot and compares; on the LO chain of the first landing the two agreed within 3% at tt and slow_cold and 10% at slow_hot (``runs/noise_impedance.txt``).
    * - R2
      - With one bias return for all eight gates, a ``.noise`` operating point has every switch off, or every switch on and the TIA inputs shorted.
      - high
      - ``switch_quad`` has one rppd return for each phase. The noise bench drives the on phase's return to the transient high gate level (vg plus 0.75 k vdda, k from the coupling at the LO) and the others to the low level.
-     - Bench ``noise`` prints ``gate_op_gap_mv`` (operating point against the high level of the bench's own lo_core transient, 0 at every corner) and ``nf_phase_gap_db`` (I+ on against I- on). The two phases agree within 0.1 dB at four corners and differ by 0.12 dB at slow_cold, not explained yet (pending).
+     - Bench ``noise`` prints ``gate_op_gap_mv`` (operating point against the on level of the bench's own lo_core transient, 0 at every corner) and ``nf_phase_gap_db`` (I+ on against I- on). The 0.12 dB gap at slow_cold came from two runs that started from transient operating points after gmin and source stepping failed; with nodesets the two phases agree within 1e-7 dB at every corner.
    * - R3
      - Current sources switched off at their gates leak tens of uA at fast_hot, and an LO chain with no off state keeps switching while powered down.
      - high
      - Every branch is cut in series. ``lo_core`` sits behind a PMOS supply switch, with CK and CKB held at vdda and the divider outputs held low while ``en_lo`` is low.
-     - Bench ``power_down`` at fast_hot with the LO driven prints the total (2.2 uA) and each block's current. The list of single devices above 10 nA and the en_lo release run at slow_cold and fs_cold are not built yet (pending).
+     - Bench ``power_down`` at fast_hot with the LO driven prints the total and each block's current, and lists every MOS device above 10 nA at the operating point with the LO at rest (``nonquad.leakage``, ``tests/test_leakage.py``, ``make power-down-devices``). The en_lo release is measured by bench ``lo_release`` (``make lo-states``): CK and CKB are both low for about 4 ns after the release, so the fix is not yet met (pending, case D5).
    * - R4
      - The TIA op-amps can hold each other with their outputs high and the PMOS input pairs off.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed twice before design. Each row below is a failing case that
      - The I/Q phase budget left 0.2 degrees of margin, less than the error of a 30-sample estimate and less than the growth at slow edges.
      - high
      - Random part held to 0.9 degrees at tt, with pull-ups, first driver stages and lo_input sized for the slow corners.
-     - Bench ``iq_phase`` on 30 fixed seeds, which still misses (3 sigma of 4.7 degrees, pending). The 200-sample run at tt, slow_cold and fs_cold is not built yet (pending).
+     - Bench ``iq_phase`` on 30 fixed seeds, which still misses (pending, case L2). ``make iq-phase-200`` runs 200 seeds at tt, slow_cold and fs_cold and is built but not run, because it takes about 10 CPU hours; every slow_cold mismatch sample tried lost gate pulses (case D4).
    * - R6
      - Figures read during start-up came out about 0.7 dB low.
      - medium
@@ -55,8 +55,8 @@ The plan was reviewed twice before design. Each row below is a failing case that
    * - R9
      - An AC-coupled gate swings k vdda, and with vg of 0.3 V every switch was off at each hand-over at slow corners.
      - medium
-     - vg is 0.6 V at every corner.
-     - Bench ``frontend`` prints ``dead_time_ps`` and ``overlap_ps`` at each corner.
+     - vg is 0.5 V at every corner, which still leaves no dead time at any corner with the first driver chain.
+     - Benches ``frontend`` and ``iq_phase`` print ``dead_time_ps``, ``overlap_ps`` and the on-time of each gate at each corner's vcm_bb + 0.45 V, and ``make vg-sweep`` records them with Gc and noise against vg at tt and slow_cold.
    * - R10
      - The CI time counted samples and planted faults once.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed twice before design. Each row below is a failing case that
      - With no LO the divider state was undefined and ``ready`` still rose.
      - low
      - The cross-coupled pair in ``lo_input`` splits CK and CKB to the rails with no LO. ``ready`` is a timer and will be documented so.
-     - The recorded run with the LO source off at all five corners is not built yet (pending). At tt alone CK and CKB stop 75 and 100 mV short of the rails and nothing toggles.
+     - Bench ``no_lo`` at all five corners (``make lo-states``): CK and CKB stop about 100 mV short of the rails and the divider outputs rest between the rails, so the drivers draw about 2.3 mA. Nothing toggles. Not met (pending, case D5).
    * - P1
      - No corner had slow NMOS with fast PMOS, where the divider's clocked pull-ups are strong against its sense pairs, and nothing ran at the 4.34 GHz band edge.
      - high
@@ -77,3 +77,63 @@ The plan was reviewed twice before design. Each row below is a failing case that
      - high
      - Each baseband output is specified for 0.1 to 5 pF to vss and a differential resistance of at least 20 kohm, and benches use the heavy end, stability both ends.
      - Bench ``stability`` at both load ends, with bias and vcm_bb from the bias block, and the frontend, noise and tia_startup benches at the heavy end.
+   * - L1
+     - At the switch threshold each gate was on for 37% of the period at tt and 43% at slow_cold, so I and Q switches overlapped for 57 to 84 ps, and the noise bench's ideal baseband impedance was 35% high at tt.
+     - high
+     - The noise bench measures its impedance in a running lo_core (case R1). A driver chain that narrowed the pulse brought the overlap to 3 to 18 ps at four corners with vg at 0.5 V, but had no supply margin at slow_cold and was withdrawn (case D2), so the first chain stays, with 49 ps at tt and 64 to 71 ps at slow_cold and fs_cold. Not met (pending).
+     - Benches ``frontend`` and ``iq_phase`` (dead time, overlap, on-time), ``make vg-sweep``, ``make noise-impedance``.
+   * - L2
+     - The I/Q error's sigma of about 1.5 degrees was not attributed by stage.
+     - high
+     - ``nonquad.stages`` traces every gate edge back through the driver stages, the divider and CK or CKB, and splits the variance over the 30 seeds. lo_input and the first two driver stages hold about two thirds of it, through the 2 nm length spread of the short PMOS devices that start each edge. Longer PMOS devices lost the slow corners. Not met (pending).
+     - ``tests/test_stages.py``, bench ``iq_phase`` with samples, the note on the I/Q phase variance by stage.
+   * - L3
+     - With vdda fed through 1 nH and 0.3 ohm the systematic I/Q error rose from 0.19 to 1.15 degrees at slow_cold, and the switched rails resonated with the feed near the LO.
+     - high
+     - lo_core carries 38 pF of decoupling on vdda in four branches, each behind 16 ohm of rppd so that the bank damps the feed instead of ringing with it. The frontend, iq_phase, injection and LO-state benches feed vdda through the package model ``supply``.
+     - Benches ``frontend`` and ``iq_phase`` at every corner through the package model.
+   * - L4
+     - The noise bench's operating point fell back to a transient solution, and the stability bench's ``meas`` in a loop could keep an earlier loop's crossing.
+     - medium
+     - Nodesets on the TIA and op-amp nodes, and the bench fails on a reported fallback or a TIA output more than 10 mV from vcm_bb. Every loop's figures are reset before each ``meas``, and a loop with no crossing fails the bench.
+     - Benches ``noise`` and ``stability`` at every corner.
+   * - D1
+     - With the divider and the switch quad drawn and extracted, lo_core is not one-hot at slow_cold: the wiring adds 13 to 14 fF to each divider output and 8 fF to CK and CKB, and the divider fails on the schematic with 7 and 4 fF more.
+     - high
+     - The layout cut the output wiring from 22 to 14 fF. Stronger divider and input buffer sizes are one-hot at all four core corners but leave outputs of 0.91 V at slow_cold, which no gate driver tried passes. None yet (pending). ``signoff/nonquad.toml`` keeps the divider's schematic meanwhile and simulates the drawn switch quad.
+     - Row ``core_one_hot`` in ``signoff/core.toml``, the note on the divider wire load at slow_cold.
+   * - D2
+     - The narrowing driver chain stops 20 mV below the slow_cold supply, and in the whole circuit, whose vdda sits a few mV lower, it dropped gate pulses at slow_cold (354 ps of dead time).
+     - high
+     - Withdrawn. The first chain passes down to 1.06 V. A chain that narrows the pulse needs a divider that swings closer to the rail at slow_cold first (pending).
+     - Bench ``iq_phase`` at slow_cold with ``--at vdd``, bench ``frontend`` at slow_cold, the note on the gate drivers below the corner supply.
+   * - D3
+     - Letting the truncation error choose the frontend step at its default tolerance read Gc 0.4 dB low at slow_cold.
+     - medium
+     - Trapezoidal integration with ``trtol`` 1, a 100 ps step ceiling and KLU agree with the forced 2 ps step within 0.001 dB and 0.01% at slow_cold, in 6.6 instead of 9.1 minutes.
+     - The note on the frontend step control, and the frontend's own two-window check.
+   * - D4
+     - With mismatch at slow_cold the driver chains lost gate pulses in every sample tried, with either chain.
+     - high
+     - None yet (pending). It shares its cause with D1 and D2.
+     - Bench ``iq_phase`` at slow_cold with samples, ``make iq-phase-200``.
+   * - D5
+     - CK and CKB are both low for about 4 ns after en_lo rises, because the self-biased input stages start with their inputs at 0 V, and with no LO they stop about 100 mV inside the rails.
+     - medium
+     - Gated output stages, a switch across the first stage, an input precharge and a bias offset were tried, and each failed at one end of the corners. None yet (pending).
+     - Benches ``lo_release`` and ``no_lo`` (``make lo-states``), ``tests/test_clocks.py``, the note on the input buffer with no LO and at the release.
+   * - D6
+     - The noise bench injected the LNTA's converted noise on the far side of the held-on switch, where the termination took about half of it, and once the measured impedance was used the first op-amp alone added 1.6 to the noise factor at tt.
+     - high
+     - The LNTA noise enters at the TIA inputs, like the signal. The first op-amp's tail current was doubled and its input pair tripled in width, with the Miller capacitors doubled for the same bandwidth.
+     - Bench ``noise`` (class shares ``f_*``) and bench ``stability`` at every corner, the note on the noise margin.
+   * - D7
+     - An unshielded routing channel in the switch quad coupled 15.8 fF between neighbouring gates, unequal by phase, a listed parent cell hid its child's layout, and floating shorted dummies made the operating point singular.
+     - medium
+     - A vss shield between every two tracks and full-length tracks (gates 49.5 to 49.7 fF, at most 1.5 fF gate to gate), only leaf cells listed with the levels above read by include, and dummies tied to vss.
+     - pex and lvs of ``signoff/core.toml``, and each run's cells file, which names the extracted blocks.
+   * - P3
+     - The locked corners leave out crossings of process, supply, temperature and passives.
+     - medium
+     - Each block's shortest bench was run at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and bcs passives, ss with bcs passives at both temperatures and ff with wcs passives.
+     - ``make crossed-corners``, recorded in ``runs/crossed_corners.txt``.
