@@ -171,10 +171,11 @@ def main(stimulus_path):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     root = Path.cwd()
     stimulus = Path(stimulus_path).read_text()
-    folder = Path(stimulus_path).parent
-    sources = [netlist.read_text()] + [path.read_text() for path in own_includes(stimulus, folder)]
+    stimulus_folder = Path(stimulus_path).parent
+    sources = [netlist.read_text()] + [path.read_text()
+                                       for path in own_includes(stimulus, stimulus_folder)]
     devices = mos_devices(read_subcircuits("\n".join(sources)), "nonquad", "xdut")
-    text = deck(stimulus, header, netlist, root, devices, folder)
+    text = deck(stimulus, header, netlist, root, devices, stimulus_folder)
     (folder / "run.sp").write_text(text)
 
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
