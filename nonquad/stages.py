@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nonquad.edges import PHASES, EdgeError, _edge_table, crossings
+from nonquad.edges import PHASES, EdgeError, _check, _edge_table, crossings
 
 # stages in chain order, each named by the block that decides its delay
 STAGES = ("lo_input", "divider", "driver_1", "driver_2", "driver_3", "driver_4", "gate_coupling")
@@ -39,13 +39,10 @@ def trace_edges(time, taps, start):
     if not rising:
         raise StageError("the last tap must be judged on rising edges")
     for index, (tap_waves, _, _) in enumerate(taps):
-        missing = [name for name in PHASES if name not in tap_waves]
-        if missing:
-            raise StageError(f"tap {index} lacks phase(s) {', '.join(missing)}")
-        for name in PHASES:
-            wave = np.asarray(tap_waves[name])
-            if wave.shape != time.shape or not np.all(np.isfinite(wave)):
-                raise StageError(f"tap {index} phase {name} is garbled")
+        try:
+            _check(time, tap_waves)
+        except EdgeError as error:
+            raise StageError(f"tap {index}: {error}") from None
 
     try:
         table, period = _edge_table(time, waves, level, start)
