@@ -35,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(vdda) v(xdut.ck) v(xdut.ckb)
-tran 1p 10n 0 2p
+tran 1p 30n 0 2p
 linearize
 let vdda = v(vdda)
 let ck = v(xdut.ck)
