@@ -97,14 +97,13 @@ NOISE_IMPEDANCE_CORNERS := tt slow_cold slow_hot
 
 noise-impedance: venv
 	@mkdir -p runs
-	@echo "# injection and noise bench, schematic, written by make noise-impedance" > runs/noise_impedance.txt
-	@for corner in $(NOISE_IMPEDANCE_CORNERS); do \
-		signoff sim benches/sweeps/noise_impedance.toml injection noise --corner $$corner -j 2 \
-			--out build/signoff/nz_impedance_$$corner > build/nz_impedance_$$corner.log 2>&1; \
-		echo "# $$corner: signoff sim exit status $$?" >> runs/noise_impedance.txt; \
-		grep -E "^(injection|noise) $$corner: " build/nz_impedance_$$corner.log >> runs/noise_impedance.txt \
-			|| echo "# $$corner: no figures" >> runs/noise_impedance.txt; \
-	done
+	@echo "# injection and noise bench, schematic with the drawn switch quad extracted, written by make noise-impedance" > runs/noise_impedance.txt
+	@status=0; signoff sim benches/sweeps/noise_impedance.toml injection noise \
+		--corner $$(echo $(NOISE_IMPEDANCE_CORNERS) | tr ' ' ',') \
+		--out build/signoff/nz_impedance > build/nz_impedance.log 2>&1 || status=$$?; \
+	echo "# signoff sim exit status $$status" >> runs/noise_impedance.txt; \
+	grep -E "^(injection|noise) [a-z_]+: " build/nz_impedance.log | sort >> runs/noise_impedance.txt \
+		|| echo "# no figures" >> runs/noise_impedance.txt
 	@status=0; $(PY) -m nonquad.noise runs/noise_impedance.txt $(NOISE_IMPEDANCE_CORNERS) \
 		> build/nz_impedance_check.txt || status=1; \
 	sed 's/^/# /' build/nz_impedance_check.txt >> runs/noise_impedance.txt; \
@@ -148,7 +147,7 @@ vg-sweep: venv
 	@mkdir -p runs
 	@status=0; signoff sim signoff/nonquad.toml frontend noise --corner tt,slow_cold \
 		--at vgate=$(VG_VALUES) --out build/signoff/vg_sweep > build/vg_sweep.log 2>&1 || status=$$?; \
-	{ echo "# frontend and noise against vg, schematic, written by make vg-sweep"; \
+	{ echo "# frontend and noise against vg, schematic with the drawn switch quad extracted, written by make vg-sweep"; \
 		echo "# signoff sim exit status $$status"; \
 		grep -E '^(frontend|noise) ' build/vg_sweep.log | sort; \
 	} > runs/vg_sweep.txt; cat runs/vg_sweep.txt; exit $$status

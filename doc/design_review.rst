@@ -80,7 +80,7 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - L1
      - At the switch threshold each gate was on for 37% of the period at tt and 43% at slow_cold, so I and Q switches overlapped for 57 to 84 ps, and the noise bench's ideal baseband impedance was 35% high at tt.
      - high
-     - The noise bench measures its impedance in a running lo_core (case R1). A driver chain that narrowed the pulse brought the overlap to 3 to 18 ps at four corners with vg at 0.5 V, but had no supply margin at slow_cold and was withdrawn (case D2), so the first chain stays, with 49 ps at tt and 64 to 71 ps at slow_cold and fs_cold. Not met (pending).
+     - The noise bench measures its impedance in a running lo_core (case R1). A driver chain that narrowed the pulse brought the overlap to 3 to 18 ps at four corners with vg at 0.5 V, but had no supply margin at slow_cold and was withdrawn (case D2), so the first chain stays, with 46 ps at tt and 30 to 68 ps over the corners in the CI run of 2026-12-20. Not met (pending).
      - Benches ``frontend`` and ``iq_phase`` (dead time, overlap, on-time), ``make vg-sweep``, ``make noise-impedance``.
    * - L2
      - The I/Q error's sigma of about 1.5 degrees was not attributed by stage.

@@ -18,28 +18,29 @@ Nonquad is the receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13
 
 ## Results
 
-Every figure below is from the schematic and was made by the clean-clone CI run of 2026-12-19 (`.ci/run`, which runs `signoff run signoff/nonquad.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold of the sign-off configuration. Nothing is drawn or extracted yet, and the model does not exist yet.
+Every figure below was made by the clean-clone CI run of 2026-12-20 (`.ci/run` on commit 748c899, which runs `signoff run` on `signoff/nonquad.toml` and `signoff/core.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold. The rows of `signoff/nonquad.toml` simulate the drawn switch quad from its layout (capacitance only) and every other block from its schematic, because the drawn divider is not yet one-hot at slow_cold. The model does not exist yet.
 
 | Figure | tt | Worst corner | Limit | From |
 |---|---|---|---|---|
-| Conversion transconductance Gc, RF pins to TIA inputs, tone at the LO | 33.0 mS | 26.2 mS (slow_hot) | at least 10 mS | schematic, whole circuit |
-| Divider periods not one-hot, last 16 LO periods | 0 | 0 (every corner) | 0 | schematic, whole circuit |
-| Receive power | 22.8 mW | 37.2 mW at fast_hot (no limit there) | at most 32 mW at tt | schematic, whole circuit |
-| Power-down supply current, LO driven | | 2.21 uA (fast_hot) | at most 10 uA at fast_hot | schematic, whole circuit |
-| DSB noise figure at 2 MHz (.noise estimate) | 4.23 dB | 6.66 dB (slow_hot) | at most 7 dB | schematic, LNTA and held-on switch with TIAs |
-| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -4.71 to +4.14 deg | (tt only) | within 1.5 deg | schematic, lo_core with TIA inputs, missed |
-| Differential phase margin, lowest loop, both loads | 62.5 deg | 57.9 deg (fast_hot) | at least 45 deg | schematic, biquad |
-| Common-mode phase margin, lowest loop, both loads | 64.2 deg | 61.0 deg (fast_hot) | at least 45 deg | schematic, biquad |
-| Bias start-up to 95% | 20 ns | 33 ns (slow_hot) | at most 1000 ns | schematic, bias |
-| TIA start-up to 10 mV of vcm_bb | 160 ns | 239 ns (slow_cold) | at most 1000 ns | schematic, biquad |
-| S11 across the band (stretch) | -18.9 dB | -12.2 dB (slow_cold) | at most -10 dB | schematic, balun and LNTA |
+| Conversion transconductance Gc, RF pins to TIA inputs, tone at the LO | 32.5 mS | 23.9 mS (slow_hot) | at least 10 mS | whole circuit, schematic with the switch quad extracted |
+| Divider periods not one-hot, last 16 LO periods | 0 | 0 (every corner) | 0 | whole circuit, schematic with the switch quad extracted |
+| Receive power | 25.3 mW | 41.1 mW at fast_hot (no limit there) | at most 32 mW at tt | whole circuit, schematic with the switch quad extracted |
+| Power-down supply current, LO driven | | 2.49 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit, schematic with the switch quad extracted |
+| DSB noise figure at 2 MHz (.noise estimate) | 3.07 dB | 3.93 dB (slow_hot) | at most 7 dB | LNTA and held-on switch with TIAs, baseband impedance measured in a running lo_core |
+| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -4.43 to +4.21 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, schematic with the switch quad extracted, missed |
+| Differential phase margin, lowest loop, both loads | 68.2 deg | 65.4 deg (fast_hot) | at least 45 deg | biquad, schematic |
+| Common-mode phase margin, lowest loop, both loads | 60.3 deg | 56.1 deg (fast_hot) | at least 45 deg | biquad, schematic |
+| Bias start-up to 95% | 20 ns | 33 ns (slow_hot) | at most 1000 ns | bias, schematic |
+| TIA start-up to 10 mV of vcm_bb | 210 ns | 406 ns (slow_cold) | at most 1000 ns | biquad, schematic |
+| Divider periods not one-hot, drawn core | 0 | 16 (slow_cold), missed | 0 | lo_core with the divider and switch quad extracted |
+| S11 across the band (stretch) | | -12.2 dB (slow_cold) | at most -10 dB | balun and LNTA, schematic |
 | Conversion gain, gain spread, wake-up, model agreement, image rejection | | | | not built (model) |
 
-The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.04 dB and 0.02% at every corner. Without a row it also prints the switch gate dead time (0 at every corner), the gate overlap at the switch threshold (38 to 84 ps) and the divider hand-over overlap (22 to 41 ps). The LNTA block's pin Gm at 2140 MHz is 73.9 mS at tt and 59.9 to 83.2 mS over the corners (`make lnta`). The I/Q phase row, the model, the sequencer and the drawn core are open, and `signoff/pending` gives each reason.
+The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.05 dB and 0.002% at every corner. Without a row it also prints, at the switch threshold of each corner's own vcm_bb (vcm_bb + 0.45 V), the gate dead time (0 at every corner), the gate overlap (29.7 ps at fast_hot to 67.8 ps at fs_cold, 46.2 ps at tt) and the on-time of each gate (31 to 40% of the LO period), and the divider hand-over overlap (22 to 41 ps). The overlap misses the 20 ps the design aims at, and the I/Q row, the drawn divider at slow_cold, the LO chain's start and idle states, the model and the sequencer are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is 73.9 mS at tt and 59.9 to 83.2 mS over the corners (`make lnta`).
 
 ![LO phases at tt](doc/figures/lo_phases_tt.png)
 
-The divider outputs and switch gates at tt above come from the frontend bench's record of the same CI run, drawn by `python -m nonquad.plots`.
+The divider outputs and switch gates at tt above come from the frontend bench's record of the first landing's CI run, drawn by `python -m nonquad.plots`; they have not been redrawn for this one.
 
 ## Ports
 
@@ -49,11 +50,36 @@ The divider outputs and switch gates at tt above come from the frontend bench's 
 | vss | ground | |
 | rf_p, rf_n | input | RF, 100 ohm differential, DC-blocked inside |
 | lo_p, lo_n | input | 4.22 to 4.34 GHz differential sine, 1.2 V peak-to-peak, AC-coupled inside |
-| vg | input | switch gate bias, 0.6 V |
+| vg | input | switch gate bias, 0.5 V |
 | bb_ip, bb_in, bb_qp, bb_qn | output | I and Q baseband, for a load of 0.1 to 5 pF to vss on each pin and at least 20 kohm differential |
 | en_bias, en_tia, en_lnta, en_lo | input | block enables, active high, until the sequencer drives them |
 
 The macro's pins pd, clk, ready and vddd come with the sequencer, which is not built yet.
+
+## Drawn core
+
+`layout/core.py` draws the divider and the switch quad, with its coupling capacitors and bias resistors, from the kit's PCells (`make layout` writes the GDS under `build/layout/`). The eight switches sit in one common-centroid row, Cg and Rb are rows of four with a dummy at each end, the four phases are mirrored about the centre, and every gate runs in a full-length track of one Metal3 channel between vss shields, so each phase has the same wire. In `signoff/core.toml` both cells have zero DRC errors and an LVS match.
+
+| Cell | Size | Area | Wiring, extracted |
+|---|---|---|---|
+| switch_quad | 208.2 x 82.0 um | 17064 um2 | 49.5 to 49.7 fF on each gate |
+| divider | 27.7 x 25.4 um | 701 um2 | 13.3 to 14.0 fF on each output, 8.1 to 8.3 fF on ck and ckb |
+
+![Drawn switch quad and divider](doc/figures/core_layout.png)
+
+The picture is drawn by `klayout -zz -r doc/figures/core_layout.py` after `make layout`.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| vdda | 1.08 to 1.32 V at the pin, fed through at most 1 nH and 0.3 ohm (bond wire and package); the benches use exactly that feed |
+| Temperature | -40 to 85 C |
+| LO input | 4.22 to 4.34 GHz, 1.2 V peak-to-peak differential through 50 ohm a side |
+| vg | 0.5 V |
+| Baseband load | 0.1 to 5 pF to vss on each pin, at least 20 kohm differential |
+
+lo_core carries 38 pF of decoupling on vdda in four branches, each behind 16 ohm of rppd, so that the bank damps the package inductance instead of ringing with it near the LO.
 
 ## Use
 
@@ -64,7 +90,19 @@ Two commands set up and run everything on a fresh machine, from the project root
 | `make` | builds the Python environment under `build/` and runs the whole front end at typical, printing Gc, the one-hot count and the power |
 | `make check` | builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-Sweeps too long for CI are make targets whose results are committed under `runs/`: `make lo-corners` runs lo_core at 4.22 and 4.34 GHz at tt, slow_cold, fs_cold and at slow NMOS with fast PMOS (sf, 1.08 V, -40 and 85 C), and fails unless every corner is one-hot (`runs/lo_corners.txt`). `make lnta` prints the LNTA block's pin Gm at the five corners and is part of `make check`.
+`make check` draws the core first (`make layout`), because `signoff/core.toml` and the rows of `signoff/nonquad.toml` read the GDS. Sweeps too long for CI are make targets whose records are committed under `runs/`, failures too:
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make lo-corners` | `runs/lo_corners.txt` | lo_core at 4.22 and 4.34 GHz at tt, slow_cold, fs_cold and sf (1.08 V, -40 and 85 C); fails unless every corner is one-hot |
+| `make crossed-corners` | `runs/crossed_corners.txt` | each block's shortest bench at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and with bcs passives, ss with bcs passives at both temperatures, and ff with wcs passives, judged against the locked rows |
+| `make vg-sweep` | `runs/vg_sweep.txt` | Gc, power, gate dead time, overlap and on-time, and the noise figure, against vg from 0.4 to 0.6 V at tt and slow_cold |
+| `make noise-impedance` | `runs/noise_impedance.txt` | a 20 MHz current into the I TIA inputs of the running whole circuit at tt, slow_cold and slow_hot, against the baseband impedance of the noise bench; fails beyond 20% |
+| `make power-down-devices` | `runs/power_down_devices.txt` | every MOS device above 10 nA in power-down at fast_hot |
+| `make lo-states` | `runs/lo_states.txt` | the en_lo release with the LO running (CK and CKB never low together for longer than at their crossings in steady operation) and lo_core enabled with no LO (CK and CKB within 60 mV of the rails, divider outputs still) |
+| `make iq-phase-200` | `runs/iq_phase_200.txt` | 200 fixed-seed mismatch samples of the I/Q phase error at tt, slow_cold and fs_cold, about 10 CPU hours; not run yet |
+
+`make lnta` prints the LNTA block's pin Gm at the five corners and is part of `make check`.
 
 The project needs `signoff`, the sign-off command of this design flow (`signoff help`), as well as ngspice 45 with the kit's OSDI models, GNU make and Python 3 with venv. Only `SIGNOFF PASS` on the last line of a `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which holds every row that is not met yet and every part that is not built yet.
 
@@ -73,10 +111,11 @@ The project needs `signoff`, the sign-off command of this design flow (`signoff 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd |
+| `layout/` | the klayout.db script that draws the divider and the switch quad |
 | `benches/` | ngspice testbenches, and bench-only parts in `benches/parts/` |
-| `nonquad/` | measurement code: edge phase and one-hot count, baseband fit of Gc, noise combining |
-| `tests/` | known-answer tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and the notes on each design failure met |
+| `nonquad/` | measurement code: edge phase, one-hot count and on-time, the I/Q error split by stage, baseband fit of Gc, noise combining and the injected impedance, the power-down device list, the CK and CKB release |
+| `tests/` | known-answer tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations (`nonquad.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits and the pending list |
+| `doc/` | design review table, the I/Q variance split, the notes on each design failure met, and the figures with their scripts |
 
 The measurement code uses numpy and scipy, installed from the package index into `build/venv`.
