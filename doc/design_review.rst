@@ -26,7 +26,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - Current sources switched off at their gates leak tens of uA at fast_hot, and an LO chain with no off state keeps switching while powered down.
      - high
      - Every branch is cut in series. ``lo_core`` sits behind a PMOS supply switch, with CK and CKB held at vdda and the divider outputs held low while ``en_lo`` is low.
-     - Bench ``power_down`` at fast_hot with the LO driven prints the total and each block's current, and lists every MOS device above 10 nA at the operating point with the LO at rest (``nonquad.leakage``, ``tests/test_leakage.py``, ``make power-down-devices``). The en_lo release is measured by bench ``lo_release`` (``make lo-states``): CK and CKB are both low for about 4 ns after the release, so the fix is not yet met (pending, case D5).
+     - Bench ``power_down`` at fast_hot with the LO driven prints the total and each block's current, and lists every MOS device above 10 nA at the operating point with the LO at rest (``nonquad.leakage``, ``tests/test_leakage.py``, ``make power-down-devices``). The en_lo release is measured by bench ``lo_release`` (``make lo-states``): CK and CKB are both low for 4.6 to 7.5 ns after the release, so the fix is not yet met (pending, case D5).
    * - R4
      - The TIA op-amps can hold each other with their outputs high and the PMOS input pairs off.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - With no LO the divider state was undefined and ``ready`` still rose.
      - low
      - The cross-coupled pair in ``lo_input`` splits CK and CKB to the rails with no LO. ``ready`` is a timer and will be documented so.
-     - Bench ``no_lo`` at all five corners (``make lo-states``): CK and CKB stop about 100 mV short of the rails and the divider outputs rest between the rails, so the drivers draw about 2.3 mA. Nothing toggles. Not met (pending, case D5).
+     - Bench ``no_lo`` at all five corners (``make lo-states``): CK and CKB stop 21 to 221 mV short of the rails (101 mV at tt) and lo_core draws 0.9 to 5.0 mA. Nothing toggles. Not met (pending, case D5).
    * - P1
      - No corner had slow NMOS with fast PMOS, where the divider's clocked pull-ups are strong against its sense pairs, and nothing ran at the 4.34 GHz band edge.
      - high
@@ -118,7 +118,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - None yet (pending). It shares its cause with D1 and D2.
      - Bench ``iq_phase`` at slow_cold with samples, ``make iq-phase-200``.
    * - D5
-     - CK and CKB are both low for about 4 ns after en_lo rises, because the self-biased input stages start with their inputs at 0 V, and with no LO they stop about 100 mV inside the rails.
+     - CK and CKB are both low for 4.6 to 7.5 ns after en_lo rises, because the self-biased input stages start with their inputs at 0 V, and with no LO they stop 21 to 221 mV inside the rails.
      - medium
      - Gated output stages, a switch across the first stage, an input precharge and a bias offset were tried, and each failed at one end of the corners. None yet (pending).
      - Benches ``lo_release`` and ``no_lo`` (``make lo-states``), ``tests/test_clocks.py``, the note on the input buffer with no LO and at the release.
