@@ -135,5 +135,5 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - P3
      - The locked corners leave out crossings of process, supply, temperature and passives.
      - medium
-     - Each block's shortest bench was run at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and bcs passives, ss with bcs passives at both temperatures and ff with wcs passives.
+     - Each block's shortest bench was run at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and bcs passives, ss with bcs passives at both temperatures and ff with wcs passives. Every row held at every crossing and lo_core stayed one-hot with no dead time. The closest were the common-mode phase margin, 48.9 deg with ss MOS, bcs passives and 85 C, and the noise figure, 3.41 dB with tt MOS and wcs passives. No row was added.
      - ``make crossed-corners``, recorded in ``runs/crossed_corners.txt``.
