@@ -149,7 +149,8 @@ vg-sweep: venv
 		--at vgate=$(VG_VALUES) --out build/signoff/vg_sweep > build/vg_sweep.log 2>&1 || status=$$?; \
 	{ echo "# frontend and noise against vg, schematic with the drawn switch quad extracted, written by make vg-sweep"; \
 		echo "# signoff sim exit status $$status"; \
-		grep -E '^(frontend|noise) ' build/vg_sweep.log | sort; \
+		grep -E '^(frontend|noise) ' build/vg_sweep.log | sort; echo; \
+		grep -E '^row ' build/vg_sweep.log; \
 	} > runs/vg_sweep.txt; cat runs/vg_sweep.txt; exit $$status
 
 clean:
