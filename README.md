@@ -38,6 +38,16 @@ Every figure below was made by the clean-clone CI run of 2026-12-20 (`.ci/run` o
 
 The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.05 dB and 0.002% at every corner. Without a row it also prints, at the switch threshold of each corner's own vcm_bb (vcm_bb + 0.45 V), the gate dead time (0 at every corner), the gate overlap (29.7 ps at fast_hot to 67.8 ps at fs_cold, 46.2 ps at tt) and the on-time of each gate (31 to 40% of the LO period), and the divider hand-over overlap (22 to 41 ps). The overlap misses the 20 ps the design aims at, and the I/Q row, the drawn divider at slow_cold, the LO chain's start and idle states, the model and the sequencer are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is 73.9 mS at tt and 59.9 to 83.2 mS over the corners (`make lnta`).
 
+The vg pin trades gate overlap and noise against Gc. From `make vg-sweep` (`runs/vg_sweep.txt`, schematic with the switch quad extracted), every point without dead time:
+
+| vg | Gc tt | Gc slow_cold | Overlap tt | Overlap slow_cold | Noise figure tt | Noise figure slow_cold |
+|---|---|---|---|---|---|---|
+| 0.40 V | 31.5 mS | 22.7 mS | 35 ps | 44 ps | 2.75 dB | 2.97 dB |
+| 0.45 V | 32.1 mS | 25.4 mS | 41 ps | 48 ps | 2.90 dB | 3.17 dB |
+| 0.50 V | 32.5 mS | 26.1 mS | 46 ps | 57 ps | 3.07 dB | 3.45 dB |
+| 0.55 V | 32.8 mS | 26.5 mS | 52 ps | 67 ps | 3.29 dB | 3.83 dB |
+| 0.60 V | 33.0 mS | 26.8 mS | 57 ps | 77 ps | 3.55 dB | 4.33 dB |
+
 ![LO phases at tt](doc/figures/lo_phases_tt.png)
 
 The divider outputs and switch gates at tt above come from the frontend bench's record of the first landing's CI run, drawn by `python -m nonquad.plots`; they have not been redrawn for this one.
