@@ -50,7 +50,7 @@ The vg pin trades gate overlap and noise against Gc. From `make vg-sweep` (`runs
 
 ![LO phases at tt](doc/figures/lo_phases_tt.png)
 
-The divider outputs and switch gates at tt above come from the frontend bench's record of the first landing's CI run, drawn by `python -m nonquad.plots`; they have not been redrawn for this one.
+The divider outputs and switch gates at tt above come from the frontend bench's record of the same CI run, drawn by `python -m nonquad.plots` (the drawn switch quad extracted, the rest schematic).
 
 ## Ports
 
