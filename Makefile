@@ -64,7 +64,7 @@ IQ_200_CORNERS := tt slow_cold fs_cold
 
 iq-phase-200: venv
 	@mkdir -p runs
-	@echo "# iq_phase error_deg over 200 fixed-seed samples, schematic, written by make iq-phase-200" > runs/iq_phase_200.txt
+	@echo "# iq_phase error_deg over 200 fixed-seed samples, schematic with the drawn switch quad extracted, written by make iq-phase-200" > runs/iq_phase_200.txt
 	@for corner in $(IQ_200_CORNERS); do \
 		signoff sim signoff/nonquad.toml iq_phase --corner $$corner --samples 200 -j 2 \
 			--out build/signoff/iq200_$$corner > build/iq200_$$corner.log 2>&1; \

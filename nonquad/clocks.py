@@ -4,12 +4,11 @@ Run by the sign-off tool after the lo_release deck, from the project root,
 with the run folder in SIGNOFF_DIR:  python -m nonquad.clocks
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from nonquad.post import run_folder
 from nonquad.records import read_record
 
 RELEASE = 3e-9
@@ -54,10 +53,7 @@ def longest_low(time, ck, ckb, level, begin, end):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SystemExit("SIGNOFF_DIR is not set")
-    time, columns = read_record(Path(folder) / "lo_release.txt", ("vdda", "ck", "ckb"))
+    time, columns = read_record(run_folder() / "lo_release.txt", ("vdda", "ck", "ckb"))
     level = float(columns["vdda"][0]) / 2
     if time[0] > RELEASE or time[-1] < RELEASE + 2 * STEADY:
         raise ClockError("record does not cover the release and a steady stretch")
