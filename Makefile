@@ -141,7 +141,7 @@ lo-states: venv
 		END {exit bad}' runs/lo_states.txt || status=1; exit $$status
 
 # gc, power, gate dead time and overlap, and the noise figure against the vg pin
-VG_VALUES := 0.4,0.45,0.5,0.55,0.6
+VG_VALUES := 0.25,0.35,0.45,0.55,0.65
 
 vg-sweep: venv
 	@mkdir -p runs

@@ -4,7 +4,7 @@ venable en_src 0 pwl(0 0 100n 0 100.1n {vdd})
 renable en_src en 1k
 
 * bias from enable
-xbias vdda 0 en ib_lnta ib_tia_i ib_tia_q vcm_bb bias
+xbias vdda 0 en ib_lnta ib_tia_i ib_tia_q vcm_bb ib_gate bias
 vmeter ib_tia_i load_i 0
 xload_i load_i load_i vdda vdda sg13_lv_pmos w=4u l=0.5u
 xload_q ib_tia_q ib_tia_q vdda vdda sg13_lv_pmos w=4u l=0.5u
@@ -15,7 +15,7 @@ cload_cm vcm_bb 0 50f
 * bias from a supply ramp, enable tied to the supply
 vramp vdda_ramp 0 pwl(0 0 10u {vdd})
 renable_ramp vdda_ramp en_ramp 1k
-xbias_ramp vdda_ramp 0 en_ramp ib_lnta_ramp ib_tia_i_ramp ib_tia_q_ramp vcm_bb_ramp bias
+xbias_ramp vdda_ramp 0 en_ramp ib_lnta_ramp ib_tia_i_ramp ib_tia_q_ramp vcm_bb_ramp ib_gate_ramp bias
 vmeter_ramp ib_tia_i_ramp load_i_ramp 0
 xload_i_ramp load_i_ramp load_i_ramp vdda_ramp vdda_ramp sg13_lv_pmos w=4u l=0.5u
 xload_q_ramp ib_tia_q_ramp ib_tia_q_ramp vdda_ramp vdda_ramp sg13_lv_pmos w=4u l=0.5u

@@ -1,5 +1,5 @@
 nonquad whole front end, tone at the LO frequency
-.param vgate=0.5
+.param vgate=0.45
 * trapezoidal steps under a tight truncation error, because the default error let
 * gc drift by 0.4 dB at slow_cold
 .option method=trap reltol=1e-4 trtol=1 klu

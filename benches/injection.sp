@@ -21,7 +21,7 @@ rlo_p lo_emf_p lo_p 50
 rlo_n lo_emf_n lo_n 50
 
 * switch gate bias
-vvg vg_set 0 0.5
+vvg vg_set 0 0.45
 rvg vg_set vg 1k
 
 * enables: bias, tia and lnta on from the start, lo raised at 3 ns

@@ -1,5 +1,5 @@
 lo_core switch gate edges into the tia inputs
-.param fin=4.28g vgate=0.5
+.param fin=4.28g vgate=0.45
 .option method=gear reltol=1e-4
 
 * levels above the drawn blocks and the bench parts
@@ -7,6 +7,7 @@ lo_core switch gate edges into the tia inputs
 .include ../circuits/lo_input.spice
 .include ../circuits/lo_driver.spice
 .include ../circuits/bias.spice
+.include ../circuits/gate_bias.spice
 .include parts/supply.spice
 .include parts/tia_load.spice
 
@@ -18,7 +19,7 @@ vmeter_lo vdda vdda_lo 0
 * the bias block of the macro sets vcm_bb at each corner
 ven_bias en_bias_set 0 {vdd}
 ren_bias en_bias_set en_bias 1k
-xbias vdda 0 en_bias ib_lnta ib_tia_i ib_tia_q vcm_bb bias
+xbias vdda 0 en_bias ib_lnta ib_tia_i ib_tia_q vcm_bb vg bias
 xlnta_ref ib_lnta ib_lnta 0 0 sg13_lv_nmos w=9u l=0.13u
 xtia_ref_i ib_tia_i ib_tia_i vdda vdda sg13_lv_pmos w=8u l=1u ng=4
 xtia_ref_q ib_tia_q ib_tia_q vdda vdda sg13_lv_pmos w=8u l=1u ng=4
@@ -27,7 +28,8 @@ xtia_ref_q ib_tia_q ib_tia_q vdda vdda sg13_lv_pmos w=8u l=1u ng=4
 vcm vcm 0 0.3
 
 vvg vg_set 0 {vgate}
-rvg vg_set vg 1k
+rvg vg_set vg_pin 1k
+xgate_bias vg_pin vg 0 gate_bias
 
 ven en_set 0 pulse(0 {vdd} 3n 80p 80p 1u 2u)
 ren en_set en 100

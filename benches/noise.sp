@@ -1,5 +1,5 @@
 nonquad noise estimate, lnta at 2140 MHz and switch plus tia with one phase held on
-.param vgate=0.5
+.param vgate=0.45
 .option method=gear reltol=1e-4
 
 * levels above the drawn blocks
@@ -13,13 +13,13 @@ ren en_set en 1k
 vrf rf_emf 0 dc 0 ac 1
 rrf rf_emf rf_port 50
 xbalun rf_port rf_p rf_n balun
-xbias_rf vdda 0 en ib_lnta ib_spare_i ib_spare_q vcm_spare bias
+xbias_rf vdda 0 en ib_lnta ib_spare_i ib_spare_q vcm_spare ib_gate_spare bias
 xlnta vdda 0 en ib_lnta rf_p rf_n lna_p lna_n lnta
 rload_p lna_p 0 25 noisy=0
 rload_n lna_n 0 25 noisy=0
 
 * held-on switch and both tias, rf side ended in the switched network's impedance
-xbias vdda 0 en ib_lnta_spare ib_tia_i ib_tia_q vcm_bb bias
+xbias vdda 0 en ib_lnta_spare ib_tia_i ib_tia_q vcm_bb ib_gate_tia bias
 vlo_ip lo_ip 0 dc 0
 vlo_qp lo_qp 0 dc 0
 vlo_in lo_in 0 dc 0
@@ -41,7 +41,7 @@ izt bb_in bb_ip dc 0 ac 0
 vrf_mix mix_emf 0 dc 0
 rrf_mix mix_emf mix_port 50
 xbalun_mix mix_port mix_rf_p mix_rf_n balun
-xbias_mix vdda 0 en ib_mix ib_mix_i ib_mix_q vcm_mix bias
+xbias_mix vdda 0 en ib_mix ib_mix_i ib_mix_q vcm_mix vg bias
 xlnta_mix vdda 0 en ib_mix mix_rf_p mix_rf_n lo_rf_p lo_rf_n lnta
 vlo_p lo_emf_p 0 dc 0 sin(0 0.3 4.28g)
 vlo_n lo_emf_n 0 dc 0 sin(0 -0.3 4.28g)
@@ -50,7 +50,8 @@ rlo_n lo_emf_n lo_in_n 50
 ven_lo en_lo_set 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 ren_lo en_lo_set en_lo 1k
 vvg vg_set 0 {vgate}
-rvg vg_set vg 1k
+rvg vg_set vg_pin 1k
+xgate_bias vg_pin vg 0 gate_bias
 xlo vdda 0 en_lo lo_in_p lo_in_n vg lo_rf_p lo_rf_n mix_ip mix_in mix_qp mix_qn lo_core
 vmeter_ip port_ip mix_ip 0
 vmeter_in port_in mix_in 0
@@ -106,7 +107,7 @@ destroy all
 alter ven_tia dc = 0
 save v(xlo.xswitch.g_ip) v(xlo.xswitch.g_in) v(port_ip) v(port_in)
 + vmeter_ip#branch vmeter_in#branch vmeter_qp#branch vmeter_qn#branch
-tran 2p 37.24n 12n
+tran 2p 95.24n 70n
 linearize
 * gt and not >, which on a control line sends the output to a file
 let gate = v(xlo.xswitch.g_ip)

@@ -16,7 +16,7 @@ vlo_n lo_emf_n 0 dc 0 sin(0 -0.3 4.28g)
 rlo_p lo_emf_p lo_p 50
 rlo_n lo_emf_n lo_n 50
 
-vvg vg_set 0 0.5
+vvg vg_set 0 0.45
 rvg vg_set vg 1k
 
 * every enable low

@@ -5,7 +5,7 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 
 * bias with tia loads
-xbias vdda 0 en ib_lnta ib_tia_i ib_tia_q vcm_bb bias
+xbias vdda 0 en ib_lnta ib_tia_i ib_tia_q vcm_bb ib_gate bias
 xload_i ib_tia_i ib_tia_i vdda vdda sg13_lv_pmos w=4u l=0.5u
 xload_q ib_tia_q ib_tia_q vdda vdda sg13_lv_pmos w=4u l=0.5u
 

@@ -5,7 +5,7 @@ vdd vdda 0 {vdd}
 ven enx 0 {vdd}
 ren enx en 1k
 * the bias block of the macro sets ib and vcm at each corner
-xbias vdda 0 en ib_lnta ib ib_spare vcm bias
+xbias vdda 0 en ib_lnta ib ib_spare vcm ib_gate bias
 xlnta_ref ib_lnta ib_lnta 0 0 sg13_lv_nmos w=9u l=0.13u
 xspare_load ib_spare ib_spare vdda vdda sg13_lv_pmos w=8u l=1u ng=4
 * ib diode as in the tia

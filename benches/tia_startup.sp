@@ -9,9 +9,9 @@ rlate latex late 1k
 von onx 0 {vdd}
 ron onx on 1k
 * the bias block of the macro sets ib and vcm at each corner
-xbias1 vdda 0 on ib_lnta1 ib1 ib2 vcm1 bias
-xbias2 vdda 0 on ib_lnta2 ib3 ib4 vcm3 bias
-xbias3 vdda 0 on ib_lnta3 ib5 ib_spare vcm5 bias
+xbias1 vdda 0 on ib_lnta1 ib1 ib2 vcm1 ib_gate1 bias
+xbias2 vdda 0 on ib_lnta2 ib3 ib4 vcm3 ib_gate2 bias
+xbias3 vdda 0 on ib_lnta3 ib5 ib_spare vcm5 ib_gate3 bias
 xlnta_ref1 ib_lnta1 ib_lnta1 0 0 sg13_lv_nmos w=9u l=0.13u
 xlnta_ref2 ib_lnta2 ib_lnta2 0 0 sg13_lv_nmos w=9u l=0.13u
 xlnta_ref3 ib_lnta3 ib_lnta3 0 0 sg13_lv_nmos w=9u l=0.13u

@@ -1,5 +1,5 @@
 * constant-gm bias
-.subckt bias vdda vss en ib_lnta ib_tia_i ib_tia_q vcm_bb
+.subckt bias vdda vss en ib_lnta ib_tia_i ib_tia_q vcm_bb ib_gate
 
 * enable inverter
 xinv_p enb en vdda vdda sg13_lv_pmos w=1u l=0.13u $ logic only
@@ -53,6 +53,11 @@ xcut_c kc enb vdda vdda sg13_lv_pmos w=2u l=0.13u $ under 10 mv drop
 xout_c vcm_bb pg kc vdda sg13_lv_pmos w=2u l=1u $ quarter of xp2
 xr_cm vcm_bb vss vss rppd w=0.5u l=141u $ 73 kohm, 0.30 v at tt
 xc_cm vcm_bb vss cap_cmim w=10u l=10u $ 150 ff, holds vcm_bb against gate kicks
+
+* switch gate bias
+* Eight times xp2 into the 5.6 kohm of gate_bias, so the gate bias follows vcm_bb.
+xcut_g kg enb vdda vdda sg13_lv_pmos w=16u l=0.13u ng=2 $ under 10 mv drop
+xout_g ib_gate pg kg vdda sg13_lv_pmos w=64u l=1u ng=8 $ eight times xp2, about 110 ua at tt
 
 * wire loads
 cwire_pg pg vss 5f $ wire

@@ -4,20 +4,20 @@
 .subckt divider vdd vss hold hold_late ck ckb out_ip out_qp out_in out_qn
 
 * i latch, active while ck is low
-xpu_ip out_ip ck vdd vdd sg13_lv_pmos w=8u l=0.15u ng=2           ; 1.2 um2 for matching, short for speed
-xpu_in out_in ck vdd vdd sg13_lv_pmos w=8u l=0.15u ng=2
-xsense_ip out_ip out_qp vss vss sg13_lv_nmos w=5u l=0.13u ng=2  ; discharges the stored output
-xsense_in out_in out_qn vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xregen_ip out_ip out_in vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; holds the low side under the pull-up
-xregen_in out_in out_ip vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpu_ip out_ip ck vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4          ; charges the extracted output wire at slow_cold
+xpu_in out_in ck vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4
+xsense_ip out_ip out_qp vss vss sg13_lv_nmos w=10u l=0.13u ng=2  ; discharges the stored output
+xsense_in out_in out_qn vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xregen_ip out_ip out_in vss vss sg13_lv_nmos w=8u l=0.13u ng=2   ; 0.57 of the pull-up holds the low side at fast_hot
+xregen_in out_in out_ip vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * q latch, active while ckb is low
-xpu_qp out_qp ckb vdd vdd sg13_lv_pmos w=8u l=0.15u ng=2
-xpu_qn out_qn ckb vdd vdd sg13_lv_pmos w=8u l=0.15u ng=2
-xsense_qp out_qp out_in vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xsense_qn out_qn out_ip vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xregen_qp out_qp out_qn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xregen_qn out_qn out_qp vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpu_qp out_qp ckb vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4
+xpu_qn out_qn ckb vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4
+xsense_qp out_qp out_in vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xsense_qn out_qn out_ip vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xregen_qp out_qp out_qn vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xregen_qn out_qn out_qp vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * hold low while disabled
 * The minus outputs are released later than the plus outputs, so the first active latch

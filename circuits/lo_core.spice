@@ -1,4 +1,4 @@
-* lo chain and mixer switches behind supply switches
+* lo chain and mixer switches, the input stage behind a supply switch
 .subckt lo_core vdda vss en lo_p lo_n vg rf_p rf_n bb_ip bb_in bb_qp bb_qn
 
 * enable
@@ -13,13 +13,14 @@ xlate1_p late_b late_rc vdda vdda sg13_lv_pmos w=1u l=0.13u
 xlate2_n hold_late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlate2_p hold_late late_b vdda vdda sg13_lv_pmos w=1u l=0.13u
 
-* supply switches
-* The drivers get a rail of their own because their edge currents on the shared rail
-* moved the divider and input buffer enough to stop the divider at slow_cold.
-xsupply vddl hold vdda vdda sg13_lv_pmos w=160u l=0.13u ng=16   ; input buffer and divider rail
+* supply switch
+* Only the self-biased input stage draws current while disabled, so it alone sits
+* behind a switch. The divider and the drivers run from vdda, because the switch drop
+* cost the divider its swing at slow_cold.
+xsupply vddl hold vdda vdda sg13_lv_pmos w=320u l=0.13u ng=32  ; input stage rail, 6 mv drop at slow_cold
 xdecap vddl vss cap_cmim w=50u l=50u                           ; 3.8 pf against switching peaks
-xsupply_drv vdrv hold vdda vdda sg13_lv_pmos w=240u l=0.13u ng=24  ; driver rail, carries the edge currents
-xdecap_drv vdrv vss cap_cmim w=50u l=50u
+xdecap_lo vdda vss cap_cmim w=50u l=50u                        ; divider and driver edges
+xdecap_drv vdda vss cap_cmim w=50u l=50u
 
 * vdda decoupling
 * Each branch has a series resistor so that the bank damps the feed inductance
@@ -35,8 +36,8 @@ xdecap_vdda_4 damp_4 vss cap_cmim w=80u l=80u
 
 * chain
 xinput vdda vddl vss en hold hold_late lo_p lo_n ck ckb lo_input
-xdivider vddl vss hold hold_late ck ckb div_ip div_qp div_in div_qn divider
-xdriver vdrv vss div_ip div_qp div_in div_qn drv_ip drv_qp drv_in drv_qn lo_driver
+xdivider vdda vss hold hold_late ck ckb div_ip div_qp div_in div_qn divider
+xdriver vdda vss div_ip div_qp div_in div_qn drv_ip drv_qp drv_in drv_qn lo_driver
 xswitch rf_p rf_n bb_ip bb_in bb_qp bb_qn drv_ip drv_qp drv_in drv_qn vg vg vg vg vss switch_quad
 
 * wire
@@ -51,6 +52,5 @@ cwire_drv_qp drv_qp vss 20f
 cwire_drv_in drv_in vss 20f
 cwire_drv_qn drv_qn vss 20f
 cwire_vddl vddl vss 20f
-cwire_vdrv vdrv vss 20f
 
 .ends lo_core

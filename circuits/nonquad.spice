@@ -15,9 +15,10 @@ vmeter_in mix_in tia_in 0
 vmeter_qp mix_qp tia_qp 0
 vmeter_qn mix_qn tia_qn 0
 
-xbias vdda_bias vss en_bias ib_lnta ib_tia_i ib_tia_q vcm_bb bias
+xbias vdda_bias vss en_bias ib_lnta ib_tia_i ib_tia_q vcm_bb vg_bias bias
+xgate_bias vg vg_bias vss gate_bias
 xlnta vdda_lnta vss en_lnta ib_lnta rf_p rf_n lna_p lna_n lnta
-xlo vdda_lo vss en_lo lo_p lo_n vg lna_p lna_n mix_ip mix_in mix_qp mix_qn lo_core
+xlo vdda_lo vss en_lo lo_p lo_n vg_bias lna_p lna_n mix_ip mix_in mix_qp mix_qn lo_core
 xtia_i vdda_tia_i vss en_tia ib_tia_i tia_ip tia_in bb_ip bb_in vcm_bb tia
 xtia_q vdda_tia_q vss en_tia ib_tia_q tia_qp tia_qn bb_qp bb_qn vcm_bb tia
 

@@ -55,7 +55,7 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - R9
      - An AC-coupled gate swings k vdda, and with vg of 0.3 V every switch was off at each hand-over at slow corners.
      - medium
-     - vg is 0.5 V at every corner, which still leaves no dead time at any corner with the first driver chain.
+     - The gates are biased at vcm_bb plus half of vg (``gate_bias``), so the switch threshold keeps its place on the gate swing as vcm_bb moves with temperature, and the default vg is 0.45 V. No corner shows dead time.
      - Benches ``frontend`` and ``iq_phase`` print ``dead_time_ps``, ``overlap_ps`` and the on-time of each gate at each corner's vcm_bb + 0.45 V, and ``make vg-sweep`` records them with Gc and noise against vg at tt and slow_cold.
    * - R10
      - The CI time counted samples and planted faults once.
@@ -80,8 +80,8 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - L1
      - At the switch threshold each gate was on for 37% of the period at tt and 43% at slow_cold, so I and Q switches overlapped for 57 to 84 ps, and the noise bench's ideal baseband impedance was 35% high at tt.
      - high
-     - The noise bench measures its impedance in a running lo_core (case R1). A driver chain that narrowed the pulse brought the overlap to 3 to 18 ps at four corners with vg at 0.5 V, but had no supply margin at slow_cold and was withdrawn (case D2), so the first chain stays, with 46 ps at tt and 30 to 68 ps over the corners in the CI run of 2026-12-20. Not met (pending).
-     - Benches ``frontend`` and ``iq_phase`` (dead time, overlap, on-time), ``make vg-sweep``, ``make noise-impedance``.
+     - The noise bench measures its impedance in a running lo_core (case R1). The divider and drivers now run from vdda (case D1), the driver narrows the pulse mildly, and the gate bias follows vcm_bb (case D8). The frontend bench at vg 0.40 V read 3.6 to 12.4 ps of overlap and no dead time over the five corners; the default vg is 0.45 V.
+     - Benches ``frontend`` and ``iq_phase`` (dead time, overlap, on-time), ``make vg-sweep``, ``make noise-impedance``, the note on the switch gate overlap.
    * - L2
      - The I/Q error's sigma of about 1.5 degrees was not attributed by stage.
      - high
@@ -100,13 +100,13 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - D1
      - With the divider and the switch quad drawn and extracted, lo_core is not one-hot at slow_cold: the wiring adds 13 to 14 fF to each divider output and 8 fF to CK and CKB, and the divider fails on the schematic with 7 and 4 fF more.
      - high
-     - The layout cut the output wiring from 22 to 14 fF. Stronger divider and input buffer sizes are one-hot at all four core corners but leave outputs of 0.91 V at slow_cold, which no gate driver tried passes. None yet (pending). ``signoff/nonquad.toml`` keeps the divider's schematic meanwhile and simulates the drawn switch quad.
-     - Row ``core_one_hot`` in ``signoff/core.toml``, the note on the divider wire load at slow_cold.
+     - The layout cut the output wiring from 22 to 14 fF. The divider has a 14 um pull-up, 10 um sense and 8 um regenerative devices, the input buffer is twice as wide, and the divider and drivers run from vdda instead of a switched rail that lost 30 mV at slow_cold. Only the input buffer's self-biased stage stays behind a supply switch. One-hot at all four core corners with both blocks extracted, and ``signoff/nonquad.toml`` now simulates the drawn divider too.
+     - Row ``core_one_hot`` in ``signoff/core.toml``, the one-hot rows of ``signoff/nonquad.toml``, ``make lo-corners``, the note on the divider wire load at slow_cold.
    * - D2
      - The narrowing driver chain stops 20 mV below the slow_cold supply, and in the whole circuit, whose vdda sits a few mV lower, it dropped gate pulses at slow_cold (354 ps of dead time).
      - high
-     - Withdrawn. The first chain passes down to 1.06 V. A chain that narrows the pulse needs a divider that swings closer to the rail at slow_cold first (pending).
-     - Bench ``iq_phase`` at slow_cold with ``--at vdd``, bench ``frontend`` at slow_cold, the note on the gate drivers below the corner supply.
+     - With the divider on vdda its outputs reach 1.09 V at slow_cold, and a mild narrowing chain passes the pulse at every corner in the whole circuit behind the package feed. Below the supply range, at 1.04 V, the divider itself is the first to fail.
+     - Bench ``frontend`` at every corner, bench ``iq_phase`` at slow_cold, the note on the gate drivers below the corner supply.
    * - D3
      - Letting the truncation error choose the frontend step at its default tolerance read Gc 0.4 dB low at slow_cold.
      - medium
@@ -137,3 +137,8 @@ The plan was reviewed twice before design, and the first landing once after it (
      - medium
      - Each block's shortest bench was run at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and bcs passives, ss with bcs passives at both temperatures and ff with wcs passives. Every row held at every crossing and lo_core stayed one-hot with no dead time. The closest were the common-mode phase margin, 48.9 deg with ss MOS, bcs passives and 85 C, and the noise figure, 3.41 dB with tt MOS and wcs passives. No row was added.
      - ``make crossed-corners``, recorded in ``runs/crossed_corners.txt``.
+   * - D8
+     - With a fixed vg the on-time at the threshold spread by 4 to 5% of the period over the corners, more than the 4.3% window between dead time and 20 ps of overlap, because vcm_bb, and with it the threshold, moves from 0.20 to 0.40 V over temperature while the gate swing stays put. A first gate bias network of 22 kohm settled in about 90 ns, slower than the frontend bench's read-out.
+     - high
+     - ``gate_bias`` puts the gates at vcm_bb plus half of vg, from eight times the bias core current into two 5.6 kohm rppd resistors, which settle in about 25 ns. The spread fell to about 2% of the period.
+     - Bench ``frontend`` (two read-out windows, dead time, overlap and on-time at every corner), ``make vg-sweep``, the note on the switch gate overlap.

@@ -4,9 +4,9 @@ from pathlib import Path
 
 # divider devices: kind, width and length in um, fingers
 DIVIDER = {
-    "pull_up": ("pmos", 8.0, 0.15, 2),
-    "sense": ("nmos", 5.0, 0.13, 2),
-    "regen": ("nmos", 4.0, 0.13, 2),
+    "pull_up": ("pmos", 14.0, 0.13, 4),
+    "sense": ("nmos", 10.0, 0.13, 2),
+    "regen": ("nmos", 8.0, 0.13, 2),
     "hold": ("nmos", 0.3, 0.13, 1),
 }
 
@@ -290,11 +290,13 @@ def divider():
         block.place(ptap, x, "lower", {"t": "vss"}, gap=1.6)
 
     # pull-ups above in one well with a tap at each end, hold devices just outside it
-    inner = 4 * pull_up[1][0] + 3 * gap
+    # four-finger pull-ups keep 0.8 um apart for the pSD spacing
+    spacing = 0.8
+    inner = 4 * pull_up[1][0] + 3 * spacing
     x = -inner / 2
     for phase in PHASES:
         block.place(pull_up, x, "upper", {"g": clock[phase], "a": "vdd", "b": f"out_{phase}"})
-        x += pull_up[1][0] + gap
+        x += pull_up[1][0] + spacing
     taps = (-inner / 2 - 0.8 - ntap[1][0], inner / 2 + 0.8)
     for x in taps:
         block.place(ntap, x, "upper", {"t": "vdd"}, gap=2.0)

@@ -46,3 +46,8 @@ Withdrawn
 ---------
 
 Because none of the narrowing chains kept the whole circuit working at slow_cold, the driver is back at the sizes of the first landing (NMOS-heavy 1.5/2 um first stage, 2/6, 5/15 and 12/36 um). In the iq_phase bench at slow_cold with vg 0.5 V that chain passes at 1.08 V (60 ps of overlap) and 1.06 V (20 ps) and stops at 1.04 V. In the frontend bench at slow_cold it gives Gc of 26.5 mS with no dead time (schematic, package feed).
+
+Supply margin after the divider moved to vdda
+---------------------------------------------
+
+With the divider and drivers on vdda directly (see the note on the divider wire load) the divider outputs reach 1.09 V at slow_cold and 1.08 V, and the present mild narrowing chain passes the pulse at every corner with the drawn divider. At 1.04 V the divider itself stops being one-hot at slow_cold, so the chain's own margin below the corner supply is not the limit any more. The supply range of the specification is 1.08 to 1.32 V at the pins, and the whole-circuit bench includes the package feed, so the frontend bench at slow_cold is the case that counts.

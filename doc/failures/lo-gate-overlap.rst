@@ -52,3 +52,14 @@ Over the 30 mismatch samples at tt the overlap spreads from 16.5 to 25.4 ps. At 
 With the chain as it is now, fs_cold still misses the hand-over window: its gates overlap by about 40 ps. At fs_cold the slow PMOS makes the ending edges of the first and third stages slow while the fast NMOS speeds the starting edges, so those two stages widen the pulse by about 1% each where they narrow it at tt, and the spread between tt and fs_cold (about 5% of the period) is larger than the window of 20 ps (4.3% of the period). A steadier vcm_bb does not help there; a chain whose narrowing does not depend on the PMOS would.
 
 The narrowing chain was withdrawn. It had no supply margin at slow_cold (see the note on the gate drivers below the corner supply), and in the whole circuit, whose vdda sits a few mV lower behind the package feed, it dropped gate pulses at slow_cold (frontend bench, schematic: 354 ps of dead time, the two read-out windows 0.10 dB apart). The driver is back at the sizes of the first landing, with the damped decoupling on vdda and vg at 0.5 V kept. In the frontend bench at slow_cold, tt and fs_cold (schematic, package feed, vg 0.5 V) that chain gives no dead time and 64, 49 and 71 ps of overlap, so the hand-over window of 20 ps is not met. A chain that narrows the pulse must first get a divider that swings close to the rail at slow_cold.
+
+Fix
+---
+
+Once the divider swings to the rail at slow_cold (see the note on the divider wire load), narrowing chains pass the pulse at every corner, but a fixed vg still spreads the on-time over the corners by 4 to 5% of the period, against a window of 4.3% (25% to 25% plus 20 ps). Most of it comes from vcm_bb, which moves from 0.20 V at -40 C to 0.40 V at 85 C. The threshold moves with it while the gate swing, centred on vg, stays put, so the cold corners see wide pulses and the hot corners narrow ones. Chains that narrowed more in the second and fourth stages than in the first and third did not cancel this, because the narrowing grew at slow_hot as much as at the cold corners.
+
+The gate bias now follows vcm_bb. The bias block sends eight times its core current into two equal 5.6 kohm resistors, one to vss and one to the vg pin (``gate_bias``), so the gates sit at vcm_bb plus half of vg. The driver is a mild narrowing chain (1.75/2.5, 3.25/4.75, 6/13.5 and 24/36 um NMOS/PMOS).
+
+The first version used 22 kohm resistors and a default vg of 0.15 V, tuned in the iq_phase testbench. Through 22 kohm the four Cg charge with a time constant of about 90 ns, so the gate bias was still falling from the step that the drivers put on Cg when they start, and the frontend bench's two read-out windows disagreed by 0.08 dB at slow_hot. The iq_phase testbench reads 15 ns after en_lo, long before the bias settles, so the vg it suggested left the settled gates of the whole circuit about 0.1 V low, and slow_hot showed 12 ps of dead time (on-time 22.4%). With 5.6 kohm the bias settles in about 25 ns and the windows agree within 0.03 dB. The iq_phase testbench still reads its overlap before the bias has settled; its rows are the one-hot count and the I/Q error, which a common shift of the gate bias does not move. The noise bench now reads its running lo_core from 70 ns on.
+
+The frontend bench (whole circuit, package feed, drawn divider and switch quad extracted) at vg 0.40 V read no dead time and an overlap of 3.6 ps at slow_cold, 5.4 ps at slow_hot, 8.0 ps at fs_cold, 11.4 ps at fast_hot and 12.4 ps at tt, with on-times of 25.4 to 27.6% of the period, and 29.5 mW at tt. The default vg is 0.45 V, which moves every corner about 3.5 ps toward the middle of the window.

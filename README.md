@@ -10,11 +10,11 @@ Nonquad is the receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13
                  │                          │  │   └─────> tia (Q) ──> bb_qp, bb_qn
  lo_p, lo_n ──> lo_input ─> divider ─> lo_driver ─(Cg, Rb to vg)
                  (CK, CKB)  (I+ Q+ I- Q-)
- bias (constant-gm, start-up) ──> lnta, tia, vcm_bb
+ bias (constant-gm, start-up) ──> lnta, tia, vcm_bb, gate_bias (Rb returns)
  en_bias, en_tia, en_lnta, en_lo: enables, active high
 ```
 
-`lo_core` holds lo_input, divider, lo_driver and switch_quad behind a supply switch. The coils are lumped models with a Q of 10 at 2140 MHz.
+`lo_core` holds lo_input, divider, lo_driver and switch_quad, with the input buffer's self-biased stage behind a supply switch. The switch gates are biased through Rb at vcm_bb plus half of the vg pin (`gate_bias`, fed by the bias block), so the switches turn on at the same point of the gate swing at both ends of the temperature range. The coils are lumped models with a Q of 10 at 2140 MHz.
 
 ## Results
 
@@ -60,7 +60,7 @@ The divider outputs and switch gates at tt above come from the frontend bench's 
 | vss | ground | |
 | rf_p, rf_n | input | RF, 100 ohm differential, DC-blocked inside |
 | lo_p, lo_n | input | 4.22 to 4.34 GHz differential sine, 1.2 V peak-to-peak, AC-coupled inside |
-| vg | input | switch gate bias, 0.5 V |
+| vg | input | switch gate bias: the gates sit at vcm_bb plus half of vg, through 5.6 kohm; 0.4 V, sinking about 20 uA |
 | bb_ip, bb_in, bb_qp, bb_qn | output | I and Q baseband, for a load of 0.1 to 5 pF to vss on each pin and at least 20 kohm differential |
 | en_bias, en_tia, en_lnta, en_lo | input | block enables, active high, until the sequencer drives them |
 
@@ -86,7 +86,7 @@ The picture is drawn by `klayout -zz -r doc/figures/core_layout.py` after `make 
 | vdda | 1.08 to 1.32 V at the pin, fed through at most 1 nH and 0.3 ohm (bond wire and package); the benches use exactly that feed |
 | Temperature | -40 to 85 C |
 | LO input | 4.22 to 4.34 GHz, 1.2 V peak-to-peak differential through 50 ohm a side |
-| vg | 0.5 V |
+| vg | 0.4 V |
 | Baseband load | 0.1 to 5 pF to vss on each pin, at least 20 kohm differential |
 
 lo_core carries 38 pF of decoupling on vdda in four branches, each behind 16 ohm of rppd, so that the bank damps the package inductance instead of ringing with it near the LO.
@@ -106,7 +106,7 @@ Two commands set up and run everything on a fresh machine, from the project root
 |---|---|---|
 | `make lo-corners` | `runs/lo_corners.txt` | lo_core at 4.22 and 4.34 GHz at tt, slow_cold, fs_cold and sf (1.08 V, -40 and 85 C); fails unless every corner is one-hot |
 | `make crossed-corners` | `runs/crossed_corners.txt` | each block's shortest bench at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and with bcs passives, ss with bcs passives at both temperatures, and ff with wcs passives, judged against the locked rows |
-| `make vg-sweep` | `runs/vg_sweep.txt` | Gc, power, gate dead time, overlap and on-time, and the noise figure, against vg from 0.4 to 0.6 V at tt and slow_cold |
+| `make vg-sweep` | `runs/vg_sweep.txt` | Gc, power, gate dead time, overlap and on-time, and the noise figure, against vg from 0.2 to 0.6 V at tt and slow_cold |
 | `make noise-impedance` | `runs/noise_impedance.txt` | a 20 MHz current into the I TIA inputs of the running whole circuit at tt, slow_cold and slow_hot, against the baseband impedance of the noise bench; fails beyond 20% |
 | `make power-down-devices` | `runs/power_down_devices.txt` | every MOS device above 10 nA in power-down at fast_hot |
 | `make lo-states` | `runs/lo_states.txt` | the en_lo release with the LO running (CK and CKB never low together for longer than at their crossings in steady operation) and lo_core enabled with no LO (CK and CKB within 60 mV of the rails, divider outputs still) |
