@@ -66,7 +66,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - With no LO the divider state was undefined and ``ready`` still rose.
      - low
      - The cross-coupled pair in ``lo_input`` splits CK and CKB to the rails with no LO. ``ready`` is a timer and will be documented so.
-     - Bench ``no_lo`` at all five corners (``make lo-states``): CK and CKB stop 21 to 221 mV short of the rails (101 mV at tt) and lo_core draws 0.9 to 5.0 mA. Nothing toggles. Not met (pending, case D5).
+     - Bench ``no_lo`` at all five corners (``make lo-states``): CK and CKB stop 34 to 376 mV short of the rails (173 mV at tt) and lo_core draws 1.8 to 10.6 mA. Nothing toggles. Not met (pending, case D5).
    * - P1
      - No corner had slow NMOS with fast PMOS, where the divider's clocked pull-ups are strong against its sense pairs, and nothing ran at the 4.34 GHz band edge.
      - high
@@ -115,10 +115,10 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - D4
      - With mismatch at slow_cold the driver chains lost gate pulses in every sample tried, with either chain.
      - high
-     - None yet (pending). It shares its cause with D1 and D2.
-     - Bench ``iq_phase`` at slow_cold with samples, ``make iq-phase-200``.
+     - With the divider on vdda and the present chain, three fixed-seed samples at slow_cold kept every gate pulse and stayed one-hot, with 8.9 to 17.2 ps of overlap and at most 0.8 ps of dead time in the iq_phase testbench, which reads before the gate bias has settled.
+     - Bench ``iq_phase`` at slow_cold with samples, ``make iq-phase-200`` (not run yet).
    * - D5
-     - CK and CKB are both low for 4.6 to 7.5 ns after en_lo rises, because the self-biased input stages start with their inputs at 0 V, and with no LO they stop 21 to 221 mV inside the rails.
+     - CK and CKB are both low for 5.0 to 8.2 ns after en_lo rises, because the self-biased input stages start with their inputs at 0 V, and with no LO they stop 34 to 376 mV inside the rails.
      - medium
      - Gated output stages, a switch across the first stage, an input precharge and a bias offset were tried, and each failed at one end of the corners. None yet (pending).
      - Benches ``lo_release`` and ``no_lo`` (``make lo-states``), ``tests/test_clocks.py``, the note on the input buffer with no LO and at the release.

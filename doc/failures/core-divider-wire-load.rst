@@ -64,4 +64,4 @@ Fix
 
 The wide divider failed only because its supply switch took 30 mV from it at slow_cold. The losing output of each latch is held by the regenerative device against the pull-up, and that current, with the input buffer's, dropped the switched rail to 1.049 V while the macro's vdda was 1.078 V. The divider and the gate drivers now run from vdda directly, and only the self-biased input stage of the input buffer, the one part that draws current while disabled, stays behind a supply switch (320 um, 6 mV drop at slow_cold). While disabled, CK and CKB are held at vdda, so every pull-up is off and the hold devices keep the outputs low, and the drivers' inputs are static.
 
-The divider has the sizes of the last row of the table above (pull-up 14 um in 4 fingers, sense 10 um, regenerative 8 um) and the input buffer is twice as wide as before. With the divider and switch quad extracted, the iq_phase testbench (4.28 GHz, no mismatch) reads 0 periods that are not one-hot at tt, slow_cold, fast_hot and fs_cold, with divider outputs of 1.09 V at slow_cold, and the drawn divider now serves every row of the sign-off configuration. At slow_cold with vdda at 1.04 V, below the specification's range, the divider is not one-hot (13 of 16 periods, schematic with the extracted wire loads added). lo_core draws 10.4 mA at tt instead of 7.6 mA.
+The divider has the sizes of the last row of the table above (pull-up 14 um in 4 fingers, sense 10 um, regenerative 8 um) and the input buffer is twice as wide as before. Redrawn at these sizes, the divider is 30.7 by 27.4 um and its wiring adds 15.8 to 16.5 fF to each output and 9.3 to 9.5 fF to CK and CKB. With the divider and switch quad extracted, the iq_phase testbench (4.28 GHz, no mismatch) reads 0 periods that are not one-hot at tt, slow_cold, fast_hot and fs_cold, with divider outputs of 1.09 V at slow_cold, and the drawn divider now serves every row of the sign-off configuration. At slow_cold with vdda at 1.04 V, below the specification's range, the divider is not one-hot (13 of 16 periods, schematic with the extracted wire loads added). lo_core draws 10.4 mA at tt instead of 7.6 mA.

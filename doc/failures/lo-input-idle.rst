@@ -9,3 +9,5 @@ Two changes were tried on the schematic of the input buffer, at 1.5 and 2 times 
 - Two PMOS in series from vdda to each input, one on from en (through a local inverter, because hold and vddl follow en slowly) and one off at late_b, pull both inputs high at the release, so ck and ckb stay at vdda. This removed every interval with both low at tt, but the inputs then fall back to their bias through the 10 kohm feedback resistor with a time constant of about 10 ns, and ck did not toggle within 7 ns of the release.
 
 Neither is in the circuit. A precharge needs a fast return to the bias point, for example a switch across each first stage that is opened after the output stage is enabled, and the idle state needs a hold of ck and ckb at vdda that does not depend on the gain of the first stage.
+
+With the doubled input buffer and the divider and drivers on vdda, ``make lo-states`` reads CK and CKB both low for 5.0 ns at tt, 8.2 ns at slow_cold and 5.5 ns at fs_cold after the release, and with no LO CK and CKB 34 to 376 mV inside the rails while lo_core draws 1.8 to 10.6 mA (376 mV and 10.6 mA at fast_hot, against 221 mV and 5.0 mA before). Where the extra idle current flows was not traced. Both stay open.

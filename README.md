@@ -73,7 +73,7 @@ The macro's pins pd, clk, ready and vddd come with the sequencer, which is not b
 | Cell | Size | Area | Wiring, extracted |
 |---|---|---|---|
 | switch_quad | 208.2 x 82.0 um | 17064 um2 | 49.5 to 49.7 fF on each gate |
-| divider | 27.7 x 25.4 um | 701 um2 | 13.3 to 14.0 fF on each output, 8.1 to 8.3 fF on ck and ckb |
+| divider | 30.7 x 27.4 um | 841 um2 | 15.8 to 16.5 fF on each output, 9.3 to 9.5 fF on ck and ckb |
 
 ![Drawn switch quad and divider](doc/figures/core_layout.png)
 
