@@ -135,7 +135,7 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - P3
      - The locked corners leave out crossings of process, supply, temperature and passives.
      - medium
-     - Each block's shortest bench was run at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and bcs passives, ss with bcs passives at both temperatures and ff with wcs passives. Every row held at every crossing and lo_core stayed one-hot with no dead time. The closest were the common-mode phase margin, 48.9 deg with ss MOS, bcs passives and 85 C, and the noise figure, 3.41 dB with tt MOS and wcs passives. No row was added.
+     - Each block's shortest bench was run at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and bcs passives, ss with bcs passives at both temperatures and ff with wcs passives, first with the first LO chain and again with the present one. Every row held at every crossing both times, and lo_core stayed one-hot with no dead time. On the present design the closest were the common-mode phase margin, 48.9 deg with ss MOS, bcs passives and 85 C, the noise figure, 3.17 dB at sf and 85 C, and the power-down current, 3.73 uA with ff MOS and wcs passives. No row was added.
      - ``make crossed-corners``, recorded in ``runs/crossed_corners.txt``.
    * - D8
      - With a fixed vg the on-time at the threshold spread by 4 to 5% of the period over the corners, more than the 4.3% window between dead time and 20 ps of overlap, because vcm_bb, and with it the threshold, moves from 0.20 to 0.40 V over temperature while the gate swing stays put. A first gate bias network of 22 kohm settled in about 90 ns, slower than the frontend bench's read-out.
