@@ -58,7 +58,7 @@ lo-corners: venv
 	@cat runs/lo_corners.txt
 	@! grep -v '^#' runs/lo_corners.txt | grep -v 'onehot_errors=0,'
 
-# I/Q phase error of 200 fixed-seed samples at each corner, about 3.3 CPU hours a
+# I/Q phase error of 200 fixed-seed samples at each corner, about 9 CPU hours a
 # corner; a sample that printed no figure is counted as failed
 IQ_200_CORNERS := tt slow_cold fs_cold
 

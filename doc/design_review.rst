@@ -85,7 +85,7 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - L2
      - The I/Q error's sigma of about 1.5 degrees was not attributed by stage.
      - high
-     - ``nonquad.stages`` traces every gate edge back through the driver stages, the divider and CK or CKB, and splits the variance over the 30 seeds. lo_input and the first two driver stages hold about two thirds of it, through the 2 nm length spread of the short PMOS devices that start each edge. Longer PMOS devices lost the slow corners. Not met (pending).
+     - ``nonquad.stages`` traces every gate edge back through the driver stages, the divider and CK or CKB, and splits the variance over the 30 seeds. With the present chain the sigma is 0.95 degree (3 sigma -2.81 to +2.86 degrees, third recorded attempt), and the second driver stage holds 46% of the variance. Meeting 1.5 degrees needs about four times less variance, which the slow_cold edges have not yet allowed. Not met (pending).
      - ``tests/test_stages.py``, bench ``iq_phase`` with samples, the note on the I/Q phase variance by stage.
    * - L3
      - With vdda fed through 1 nH and 0.3 ohm the systematic I/Q error rose from 0.19 to 1.15 degrees at slow_cold, and the switched rails resonated with the feed near the LO.

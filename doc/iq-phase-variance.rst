@@ -109,3 +109,49 @@ The sigma fell from 1.72 to 1.43 degrees, mostly in the third driver stage and t
 Single-device runs at tt with one channel length raised by its 2 nm sigma put most of the driver and divider variance in the short PMOS devices that start an edge. The note on the I/Q phase spread from the channel length spread lists them, and the longer devices that were tried and why they were not kept.
 
 That narrowing chain was withdrawn because it lost the gate pulses at slow_cold in the whole circuit (see the note on the gate drivers below the corner supply), so the driver is again the first chain of the first table, with the damped decoupling on vdda and vg at 0.5 V.
+
+The present chain, after the divider and drivers moved to vdda (divider pull-up 14 um, sense 10 um, regenerative 8 um, input buffer twice as wide, driver stages 1.75/2.5, 3.25/4.75, 6/13.5 and 24/36 um NMOS/PMOS at 0.13 um, gates biased at vcm_bb plus half of vg, vg 0.45 V), from the clean-clone CI run on commit 447df79 with the divider and switch quad extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Mean, deg
+     - Sigma, deg
+     - Part of variance
+   * - lo_input
+     - +0.093
+     - 0.708
+     - 11.5%
+   * - divider
+     - -0.084
+     - 0.206
+     - 3.7%
+   * - driver stage 1
+     - +0.064
+     - 0.399
+     - 7.3%
+   * - driver stage 2
+     - -0.112
+     - 0.598
+     - 45.9%
+   * - driver stage 3
+     - -0.058
+     - 0.390
+     - 25.2%
+   * - driver stage 4
+     - +0.098
+     - 0.435
+     - 15.5%
+   * - gate coupling
+     - +0.024
+     - 0.230
+     - -9.2%
+   * - total
+     - +0.025
+     - 0.945
+     - 3 sigma -2.81 to +2.86 deg
+
+This is the third recorded attempt at the row. The sigma fell from 1.43 to 0.95 degrees. lo_input fell from 0.88 to 0.71 degrees and the divider from 0.37 to 0.21 with their wider devices, and the first driver stage from 0.53 to 0.40. The second driver stage, whose 3.25 um NMOS ends the pulse that the stage narrows, now holds almost half of the variance.
+
+Meeting 1.5 degrees at 3 sigma needs a sigma of 0.5 degree, so the variance must fall by a factor of about 3.6, and more for a 30-sample run to pass with some margin. The random error comes from the length and threshold spread of the short devices that start and end each edge, so each stage's part falls only as the square root of its gate area, and the driver stages and lo_input would need three to five times their gate area. Each such step loads the stage before it and slows the edges at slow_cold, where the overlap window and the divider's one-hot margin were the limits of this attempt. That trade has not been simulated, and the row stays open with its best figure.

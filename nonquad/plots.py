@@ -32,7 +32,7 @@ def lo_phases(record, output):
     bottom.set_ylabel("switch gate (V)")
     bottom.set_xlabel("time (ps)")
     top.legend(ncol=4, loc="upper right", fontsize="small")
-    top.set_title("LO phases at tt, 2140 MHz (schematic)", fontsize="medium")
+    top.set_title("LO phases at tt, 2140 MHz (schematic, divider and switch quad extracted)", fontsize="medium")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     plt.close(figure)

@@ -8,7 +8,7 @@ Nonquad is the receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13
  rf_p, rf_n ──> lnta ──(Cc)──────────────> switch_quad ──> tia (I) ──> bb_ip, bb_in
                  ^                          ^  ^   │
                  │                          │  │   └─────> tia (Q) ──> bb_qp, bb_qn
- lo_p, lo_n ──> lo_input ─> divider ─> lo_driver ─(Cg, Rb to vg)
+ lo_p, lo_n ──> lo_input ─> divider ─> lo_driver ─(Cg, Rb to gate_bias <── vg)
                  (CK, CKB)  (I+ Q+ I- Q-)
  bias (constant-gm, start-up) ──> lnta, tia, vcm_bb, gate_bias (Rb returns)
  en_bias, en_tia, en_lnta, en_lo: enables, active high
@@ -18,39 +18,41 @@ Nonquad is the receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13
 
 ## Results
 
-Every figure below was made by the clean-clone CI run of 2026-12-20 (`.ci/run` on commit 748c899, which runs `signoff run` on `signoff/nonquad.toml` and `signoff/core.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold. The rows of `signoff/nonquad.toml` simulate the drawn switch quad from its layout (capacitance only) and every other block from its schematic, because the drawn divider is not yet one-hot at slow_cold. The model does not exist yet.
+Every figure below was made by the clean-clone CI run of 2026-12-20 (`.ci/run` on commit 447df79, which runs `signoff run` on `signoff/nonquad.toml` and `signoff/core.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold. The rows of `signoff/nonquad.toml` simulate the drawn divider and switch quad from their layout (capacitance only) and every other block from its schematic. `signoff/core.toml` ends SIGNOFF PASS. The model does not exist yet.
 
 | Figure | tt | Worst corner | Limit | From |
 |---|---|---|---|---|
-| Conversion transconductance Gc, RF pins to TIA inputs, tone at the LO | 32.5 mS | 23.9 mS (slow_hot) | at least 10 mS | whole circuit, schematic with the switch quad extracted |
-| Divider periods not one-hot, last 16 LO periods | 0 | 0 (every corner) | 0 | whole circuit, schematic with the switch quad extracted |
-| Receive power | 25.3 mW | 41.1 mW at fast_hot (no limit there) | at most 32 mW at tt | whole circuit, schematic with the switch quad extracted |
-| Power-down supply current, LO driven | | 2.49 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit, schematic with the switch quad extracted |
-| DSB noise figure at 2 MHz (.noise estimate) | 3.07 dB | 3.93 dB (slow_hot) | at most 7 dB | LNTA and held-on switch with TIAs, baseband impedance measured in a running lo_core |
-| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -4.43 to +4.21 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, schematic with the switch quad extracted, missed |
+| Conversion transconductance Gc, RF pins to TIA inputs, tone at the LO | 33.6 mS | 26.2 mS (slow_cold) | at least 10 mS | whole circuit, schematic with the divider and switch quad extracted |
+| Divider periods not one-hot, last 16 LO periods | 0 | 0 (every corner) | 0 | whole circuit, schematic with the divider and switch quad extracted |
+| Receive power | 29.5 mW | 48.2 mW at fast_hot (no limit there) | at most 32 mW at tt | whole circuit, schematic with the divider and switch quad extracted |
+| Power-down supply current, LO driven | | 3.72 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit, schematic |
+| DSB noise figure at 2 MHz (.noise estimate) | 2.70 dB | 3.61 dB (slow_hot) | at most 7 dB | LNTA and held-on switch with TIAs, baseband impedance measured in a running lo_core |
+| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -2.81 to +2.86 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, schematic with the divider and switch quad extracted, missed |
 | Differential phase margin, lowest loop, both loads | 68.2 deg | 65.4 deg (fast_hot) | at least 45 deg | biquad, schematic |
 | Common-mode phase margin, lowest loop, both loads | 60.3 deg | 56.1 deg (fast_hot) | at least 45 deg | biquad, schematic |
-| Bias start-up to 95% | 20 ns | 33 ns (slow_hot) | at most 1000 ns | bias, schematic |
+| Bias start-up to 95% | 27 ns | 43 ns (slow_hot) | at most 1000 ns | bias, schematic |
 | TIA start-up to 10 mV of vcm_bb | 210 ns | 406 ns (slow_cold) | at most 1000 ns | biquad, schematic |
-| Divider periods not one-hot, drawn core | 0 | 16 (slow_cold), missed | 0 | lo_core with the divider and switch quad extracted |
+| Divider periods not one-hot, drawn core | 0 | 0 (every core corner) | 0 | lo_core with the divider and switch quad extracted |
 | S11 across the band (stretch) | | -12.2 dB (slow_cold) | at most -10 dB | balun and LNTA, schematic |
 | Conversion gain, gain spread, wake-up, model agreement, image rejection | | | | not built (model) |
 
-The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.05 dB and 0.002% at every corner. Without a row it also prints, at the switch threshold of each corner's own vcm_bb (vcm_bb + 0.45 V), the gate dead time (0 at every corner), the gate overlap (29.7 ps at fast_hot to 67.8 ps at fs_cold, 46.2 ps at tt) and the on-time of each gate (31 to 40% of the LO period), and the divider hand-over overlap (22 to 41 ps). The overlap misses the 20 ps the design aims at, and the I/Q row, the drawn divider at slow_cold, the LO chain's start and idle states, the model and the sequencer are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is 73.9 mS at tt and 59.9 to 83.2 mS over the corners (`make lnta`).
+The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.04 dB and 0.004% at every corner. Without a row it also prints, at the switch threshold of each corner's own vcm_bb (vcm_bb + 0.45 V), the gate dead time, the gate overlap and the on-time of each gate:
 
-The vg pin trades gate overlap and noise against Gc. From `make vg-sweep` (`runs/vg_sweep.txt`, schematic with the switch quad extracted), every point without dead time:
+| Corner | Dead time | Overlap | On-time, % of the LO period |
+|---|---|---|---|
+| tt | 0 | 14.3 ps | 28.0 |
+| slow_cold | 0 | 6.9 ps | 26.1 to 26.5 |
+| slow_hot | 0 | 8.7 ps | 26.7 to 26.8 |
+| fast_hot | 0 | 12.8 ps | 27.7 |
+| fs_cold | 0 | 10.6 ps | 27.2 to 27.3 |
 
-| vg | Gc tt | Gc slow_cold | Overlap tt | Overlap slow_cold | Noise figure tt | Noise figure slow_cold |
-|---|---|---|---|---|---|---|
-| 0.40 V | 31.5 mS | 22.7 mS | 35 ps | 44 ps | 2.75 dB | 2.97 dB |
-| 0.45 V | 32.1 mS | 25.4 mS | 41 ps | 48 ps | 2.90 dB | 3.17 dB |
-| 0.50 V | 32.5 mS | 26.1 mS | 46 ps | 57 ps | 3.07 dB | 3.45 dB |
-| 0.55 V | 32.8 mS | 26.5 mS | 52 ps | 67 ps | 3.29 dB | 3.83 dB |
-| 0.60 V | 33.0 mS | 26.8 mS | 57 ps | 77 ps | 3.55 dB | 4.33 dB |
+The I/Q row, the LO chain's start and idle states, the model and the sequencer are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is printed at the five corners by `make lnta`.
+
+The CI run took 41 minutes on 8 cores, more than the 30 minutes it aims at. Its benches took 288 CPU minutes, of which the frontend bench took 21 minutes a corner, each of the 30 I/Q samples 2.8 minutes and the noise bench 17 minutes a corner.
 
 ![LO phases at tt](doc/figures/lo_phases_tt.png)
 
-The divider outputs and switch gates at tt above come from the frontend bench's record of the same CI run, drawn by `python -m nonquad.plots` (the drawn switch quad extracted, the rest schematic).
+The divider outputs and switch gates at tt above come from the frontend bench's record of the same CI run, drawn by `python -m nonquad.plots` (the drawn divider and switch quad extracted, the rest schematic).
 
 ## Ports
 
@@ -60,7 +62,7 @@ The divider outputs and switch gates at tt above come from the frontend bench's 
 | vss | ground | |
 | rf_p, rf_n | input | RF, 100 ohm differential, DC-blocked inside |
 | lo_p, lo_n | input | 4.22 to 4.34 GHz differential sine, 1.2 V peak-to-peak, AC-coupled inside |
-| vg | input | switch gate bias: the gates sit at vcm_bb plus half of vg, through 5.6 kohm; 0.4 V, sinking about 20 uA |
+| vg | input | switch gate bias: the gates sit at vcm_bb plus half of vg; the pin sees 11.2 kohm to twice vcm_bb (0.6 V at tt), so at the default 0.45 V it delivers about 13 uA |
 | bb_ip, bb_in, bb_qp, bb_qn | output | I and Q baseband, for a load of 0.1 to 5 pF to vss on each pin and at least 20 kohm differential |
 | en_bias, en_tia, en_lnta, en_lo | input | block enables, active high, until the sequencer drives them |
 
@@ -68,7 +70,7 @@ The macro's pins pd, clk, ready and vddd come with the sequencer, which is not b
 
 ## Drawn core
 
-`layout/core.py` draws the divider and the switch quad, with its coupling capacitors and bias resistors, from the kit's PCells (`make layout` writes the GDS under `build/layout/`). The eight switches sit in one common-centroid row, Cg and Rb are rows of four with a dummy at each end, the four phases are mirrored about the centre, and every gate runs in a full-length track of one Metal3 channel between vss shields, so each phase has the same wire. In `signoff/core.toml` both cells have zero DRC errors and an LVS match.
+`layout/core.py` draws the divider and the switch quad, with its coupling capacitors and bias resistors, from the kit's PCells (`make layout` writes the GDS under `build/layout/`). The eight switches sit in one common-centroid row, Cg and Rb are rows of four with a dummy at each end, the four phases are mirrored about the centre, and every gate runs in a full-length track of one Metal3 channel between vss shields, so each phase has the same wire. In `signoff/core.toml` both cells have zero DRC errors and an LVS match, and lo_core with both extracted is one-hot at its four corners. The rows of `signoff/nonquad.toml` simulate both blocks from their extraction.
 
 | Cell | Size | Area | Wiring, extracted |
 |---|---|---|---|
@@ -86,7 +88,7 @@ The picture is drawn by `klayout -zz -r doc/figures/core_layout.py` after `make 
 | vdda | 1.08 to 1.32 V at the pin, fed through at most 1 nH and 0.3 ohm (bond wire and package); the benches use exactly that feed |
 | Temperature | -40 to 85 C |
 | LO input | 4.22 to 4.34 GHz, 1.2 V peak-to-peak differential through 50 ohm a side |
-| vg | 0.4 V |
+| vg | 0.45 V from a low-impedance source (the benches use 1 kohm) |
 | Baseband load | 0.1 to 5 pF to vss on each pin, at least 20 kohm differential |
 
 lo_core carries 38 pF of decoupling on vdda in four branches, each behind 16 ohm of rppd, so that the bank damps the package inductance instead of ringing with it near the LO.
@@ -106,11 +108,11 @@ Two commands set up and run everything on a fresh machine, from the project root
 |---|---|---|
 | `make lo-corners` | `runs/lo_corners.txt` | lo_core at 4.22 and 4.34 GHz at tt, slow_cold, fs_cold and sf (1.08 V, -40 and 85 C); fails unless every corner is one-hot |
 | `make crossed-corners` | `runs/crossed_corners.txt` | each block's shortest bench at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and with bcs passives, ss with bcs passives at both temperatures, and ff with wcs passives, judged against the locked rows |
-| `make vg-sweep` | `runs/vg_sweep.txt` | Gc, power, gate dead time, overlap and on-time, and the noise figure, against vg from 0.2 to 0.6 V at tt and slow_cold |
+| `make vg-sweep` | `runs/vg_sweep.txt` | Gc, power, gate dead time, overlap and on-time, and the noise figure, against vg from 0.25 to 0.65 V at tt and slow_cold |
 | `make noise-impedance` | `runs/noise_impedance.txt` | a 20 MHz current into the I TIA inputs of the running whole circuit at tt, slow_cold and slow_hot, against the baseband impedance of the noise bench; fails beyond 20% |
 | `make power-down-devices` | `runs/power_down_devices.txt` | every MOS device above 10 nA in power-down at fast_hot |
 | `make lo-states` | `runs/lo_states.txt` | the en_lo release with the LO running (CK and CKB never low together for longer than at their crossings in steady operation) and lo_core enabled with no LO (CK and CKB within 60 mV of the rails, divider outputs still) |
-| `make iq-phase-200` | `runs/iq_phase_200.txt` | 200 fixed-seed mismatch samples of the I/Q phase error at tt, slow_cold and fs_cold, about 10 CPU hours; not run yet |
+| `make iq-phase-200` | `runs/iq_phase_200.txt` | 200 fixed-seed mismatch samples of the I/Q phase error at tt, slow_cold and fs_cold, about 28 CPU hours; not run yet |
 
 `make lnta` prints the LNTA block's pin Gm at the five corners and is part of `make check`.
 
