@@ -16,7 +16,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - Scaling every switch-plus-TIA noise source by the 25% duty read the TIA share of the noise factor four times too low, and a held-on switch that sees only Cc gives the op-amp a noise gain near 1 instead of about 8.
      - high
      - Only the LNTA carrier noise goes through the mixer's (sqrt(2)/pi)^2 per sideband, both sidebands counted, and it enters at the TIA inputs. Switch channel noise is weighted by the measured on-time of a gate. Feedback resistor, op-amp and CMFB noise are not weighted. The held-on switch's RF side is ended in the baseband impedance that the bench measures at 39.6 MHz in a running lo_core on a second LNTA.
-     - ``tests/test_noise.py`` (feedback resistors alone return 8kT R_F, a noiseless LNTA returns the TIA noise unchanged, class shares, duty weighting, injection fit) and bench ``noise`` at every corner. ``make noise-impedance`` injects 20 MHz into the I TIA inputs of the running whole circuit at tt, slow_cold and slow_hot and compares; on the present LO chain they agree within 5.2% at tt, 15.1% at slow_cold and 10.2% at slow_hot (``runs/noise_impedance.txt``).
+     - ``tests/test_noise.py`` (feedback resistors alone return 8kT R_F, a noiseless LNTA returns the TIA noise unchanged, class shares, duty weighting, injection fit) and bench ``noise`` at every corner. ``make noise-impedance`` injects 20 MHz into the I TIA inputs of the running whole circuit at tt, slow_cold and slow_hot and compares; on the present LO chain they agree within 0.1% at tt, 1.2% at slow_cold and 1.3% at slow_hot (``runs/noise_impedance.txt``). The injection also finds 5.7% of the injected current crossing into the Q inputs at tt and 38 to 42% at slow_cold and slow_hot, where the slow gate edges keep an I and a Q switch partly on together around each hand-over; the noise bench's measured impedance includes that path.
    * - R2
      - With one bias return for all eight gates, a ``.noise`` operating point has every switch off, or every switch on and the TIA inputs shorted.
      - high
