@@ -64,7 +64,7 @@ IQ_200_CORNERS := tt slow_cold fs_cold
 
 iq-phase-200: venv
 	@mkdir -p runs
-	@echo "# iq_phase error_deg over 200 fixed-seed samples, schematic with the drawn switch quad extracted, written by make iq-phase-200" > runs/iq_phase_200.txt
+	@echo "# iq_phase error_deg over 200 fixed-seed samples, schematic with the drawn divider and switch quad extracted, written by make iq-phase-200" > runs/iq_phase_200.txt
 	@for corner in $(IQ_200_CORNERS); do \
 		signoff sim signoff/nonquad.toml iq_phase --corner $$corner --samples 200 -j 2 \
 			--out build/signoff/iq200_$$corner > build/iq200_$$corner.log 2>&1; \
@@ -97,7 +97,7 @@ NOISE_IMPEDANCE_CORNERS := tt slow_cold slow_hot
 
 noise-impedance: venv
 	@mkdir -p runs
-	@echo "# injection and noise bench, schematic with the drawn switch quad extracted, written by make noise-impedance" > runs/noise_impedance.txt
+	@echo "# injection and noise bench, schematic with the drawn divider and switch quad extracted, written by make noise-impedance" > runs/noise_impedance.txt
 	@status=0; signoff sim benches/sweeps/noise_impedance.toml injection noise \
 		--corner $$(echo $(NOISE_IMPEDANCE_CORNERS) | tr ' ' ',') \
 		--out build/signoff/nz_impedance > build/nz_impedance.log 2>&1 || status=$$?; \
@@ -147,7 +147,7 @@ vg-sweep: venv
 	@mkdir -p runs
 	@status=0; signoff sim signoff/nonquad.toml frontend noise --corner tt,slow_cold \
 		--at vgate=$(VG_VALUES) --out build/signoff/vg_sweep > build/vg_sweep.log 2>&1 || status=$$?; \
-	{ echo "# frontend and noise against vg, schematic with the drawn switch quad extracted, written by make vg-sweep"; \
+	{ echo "# frontend and noise against vg, schematic with the drawn divider and switch quad extracted, written by make vg-sweep"; \
 		echo "# signoff sim exit status $$status"; \
 		grep -E '^(frontend|noise) ' build/vg_sweep.log | sort; echo; \
 		grep -E '^row ' build/vg_sweep.log; \
