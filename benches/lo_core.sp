@@ -9,7 +9,7 @@ lo_core bench: one-hot pulses at the switch gates from a 4.28 ghz lo
 * supplies
 vdd vdda 0 {vdd}
 vcm vcm 0 0.3
-* gate bias at its tt level, which the bias block sets in the macro
+* gate bias near its tt level (about 0.54 v), which the bias block sets in the macro
 vvg vg_source 0 0.5
 rvg vg_source vg 1k
 

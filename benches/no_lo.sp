@@ -7,7 +7,7 @@ lo_core enabled with no lo at its input
 vdd vdd_emf 0 {vdd}
 xsupply vdd_emf vdda supply
 vcm vcm 0 0.3
-* gate bias at its tt level, which the bias block sets in the macro
+* gate bias near its tt level (about 0.54 v), which the bias block sets in the macro
 vvg vg_set 0 0.5
 rvg vg_set vg 1k
 
