@@ -58,19 +58,21 @@ lo-corners: venv
 	@cat runs/lo_corners.txt
 	@! grep -v '^#' runs/lo_corners.txt | grep -v 'onehot_errors=0,'
 
-# I/Q phase error of 200 fixed-seed samples at each corner, about 9 CPU hours a
-# corner; a sample that printed no figure is counted as failed
+# I/Q phase error of 200 fixed-seed samples at each corner, about 3 CPU hours a
+# corner; the three corners run side by side with IQ_200_JOBS cores each, and a
+# sample that printed no figure is counted as failed
 IQ_200_CORNERS := tt slow_cold fs_cold
+IQ_200_JOBS ?= 2
 
 iq-phase-200: venv
 	@mkdir -p runs
+	@printf '%s\n' $(IQ_200_CORNERS) | xargs -P 3 -I{} sh -c \
+		'signoff sim signoff/nonquad.toml iq_phase --corner {} --samples 200 -j $(IQ_200_JOBS) \
+			--out build/signoff/iq200_{} > build/iq200_{}.log 2>&1; echo $$? > build/iq200_{}.status'
 	@echo "# iq_phase error_deg over 200 fixed-seed samples, schematic with the drawn divider and switch quad extracted, written by make iq-phase-200" > runs/iq_phase_200.txt
 	@for corner in $(IQ_200_CORNERS); do \
-		signoff sim signoff/nonquad.toml iq_phase --corner $$corner --samples 200 -j 2 \
-			--out build/signoff/iq200_$$corner > build/iq200_$$corner.log 2>&1; \
-		status=$$?; \
 		line=$$($(PY) -m nonquad.stages --summary build/signoff/iq200_$$corner/spec/iq_phase 200 1.5 2>&1); \
-		echo "iq_phase_200 $$corner: $$line signoff_status=$$status" >> runs/iq_phase_200.txt; \
+		echo "iq_phase_200 $$corner: $$line signoff_status=$$(cat build/iq200_$$corner.status)" >> runs/iq_phase_200.txt; \
 	done
 	@cat runs/iq_phase_200.txt
 	@! grep -v '^#' runs/iq_phase_200.txt | grep -qv 'verdict=met '
@@ -142,11 +144,12 @@ lo-states: venv
 
 # gc, power, gate dead time and overlap, and the noise figure against the vg pin
 VG_VALUES := 0.25,0.35,0.45,0.55,0.65
+VG_JOBS ?= 8
 
 vg-sweep: venv
 	@mkdir -p runs
 	@status=0; signoff sim signoff/nonquad.toml frontend noise --corner tt,slow_cold \
-		--at vgate=$(VG_VALUES) --out build/signoff/vg_sweep > build/vg_sweep.log 2>&1 || status=$$?; \
+		--at vgate=$(VG_VALUES) -j $(VG_JOBS) --out build/signoff/vg_sweep > build/vg_sweep.log 2>&1 || status=$$?; \
 	{ echo "# frontend and noise against vg, schematic with the drawn divider and switch quad extracted, written by make vg-sweep"; \
 		echo "# signoff sim exit status $$status"; \
 		grep -E '^(frontend|noise) ' build/vg_sweep.log | sort; echo; \

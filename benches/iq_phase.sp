@@ -1,6 +1,6 @@
 lo_core switch gate edges into the tia inputs
 .param fin=4.28g vgate=0.45
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * levels above the drawn blocks and the bench parts
 .include ../circuits/lo_core.spice
@@ -72,7 +72,10 @@ save v(vdda) v(vcm_bb) v(vg) vmeter_lo#branch v(xdut.ck) v(xdut.ckb)
 + v(xdut.xdriver.s3_ip) v(xdut.xdriver.s3_qp) v(xdut.xdriver.s3_in) v(xdut.xdriver.s3_qn)
 + v(xdut.drv_ip) v(xdut.drv_qp) v(xdut.drv_in) v(xdut.drv_qn)
 + v(xdut.xswitch.g_ip) v(xdut.xswitch.g_qp) v(xdut.xswitch.g_in) v(xdut.xswitch.g_qn)
-tran 1p 28n 18n
+* trapezoidal steps held at 2 ps: against gear at 1 ps (0.5 ps at slow_cold) they move a
+* sample's error by under 0.03 deg. Under a 5 ps ceiling the truncation error never
+* shortened the step, which sat at the ceiling, and the error moved by 0.4 deg at slow_cold.
+tran 1p 28n 18n 2p
 linearize
 let vdda = v(vdda)
 let vcm = v(vcm_bb)

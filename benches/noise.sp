@@ -1,6 +1,6 @@
 nonquad noise estimate, lnta at 2140 MHz and switch plus tia with one phase held on
 .param vgate=0.45
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * levels above the drawn blocks
 .include ../circuits/lo_core.spice
@@ -107,7 +107,9 @@ destroy all
 alter ven_tia dc = 0
 save v(xlo.xswitch.g_ip) v(xlo.xswitch.g_in) v(port_ip) v(port_in)
 + vmeter_ip#branch vmeter_in#branch vmeter_qp#branch vmeter_qn#branch
-tran 2p 95.24n 70n
+* the step is left to the truncation error under a 20 ps ceiling; against gear with a
+* forced 2 ps step the noise figure moved by 0.001 dB and zbb by 0.1% at tt
+tran 2p 95.24n 70n 20p
 linearize
 * gt and not >, which on a control line sends the output to a file
 let gate = v(xlo.xswitch.g_ip)
