@@ -58,9 +58,10 @@ lo-corners: venv
 	@cat runs/lo_corners.txt
 	@! grep -v '^#' runs/lo_corners.txt | grep -v 'onehot_errors=0,'
 
-# I/Q phase error of 200 fixed-seed samples at each corner, about 3 CPU hours a
-# corner; the three corners run side by side with IQ_200_JOBS cores each, and a
-# sample that printed no figure is counted as failed
+# I/Q phase error of 200 fixed-seed samples at each corner, about 6 CPU hours a
+# corner, each corner in its own record so that a corner can be run alone; the
+# corners run side by side with IQ_200_JOBS cores each, and a sample that printed
+# no figure is counted as failed
 IQ_200_CORNERS := tt slow_cold fs_cold
 IQ_200_JOBS ?= 2
 
@@ -69,13 +70,15 @@ iq-phase-200: venv
 	@printf '%s\n' $(IQ_200_CORNERS) | xargs -P 3 -I{} sh -c \
 		'signoff sim signoff/nonquad.toml iq_phase --corner {} --samples 200 -j $(IQ_200_JOBS) \
 			--out build/signoff/iq200_{} > build/iq200_{}.log 2>&1; echo $$? > build/iq200_{}.status'
-	@echo "# iq_phase error_deg over 200 fixed-seed samples, schematic with the drawn divider and switch quad extracted, written by make iq-phase-200" > runs/iq_phase_200.txt
-	@for corner in $(IQ_200_CORNERS); do \
+	@status=0; for corner in $(IQ_200_CORNERS); do \
+		record=runs/iq_phase_200_$$corner.txt; \
+		echo "# iq_phase error_deg over 200 fixed-seed samples at $$corner, schematic with the drawn divider and switch quad extracted, written by make iq-phase-200" > $$record; \
 		line=$$($(PY) -m nonquad.stages --summary build/signoff/iq200_$$corner/spec/iq_phase 200 1.5 2>&1); \
-		echo "iq_phase_200 $$corner: $$line signoff_status=$$(cat build/iq200_$$corner.status)" >> runs/iq_phase_200.txt; \
-	done
-	@cat runs/iq_phase_200.txt
-	@! grep -v '^#' runs/iq_phase_200.txt | grep -qv 'verdict=met '
+		echo "iq_phase_200 $$corner: $$line signoff_status=$$(cat build/iq200_$$corner.status)" >> $$record; \
+		$(PY) -m nonquad.stages build/signoff/iq200_$$corner/spec/iq_phase 2>&1 | sed 's/^/# /' >> $$record; \
+		cat $$record; \
+		grep -v '^#' $$record | grep -q 'verdict=met ' || status=1; \
+	done; exit $$status
 
 # each block's shortest bench at the crossings of process, supply, temperature and
 # passives that the locked corners leave out, judged against the locked rows

@@ -110,7 +110,7 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - D3
      - Letting the truncation error choose the frontend step at its default tolerance read Gc 0.4 dB low at slow_cold.
      - medium
-     - Trapezoidal integration with ``trtol`` 1, a 100 ps step ceiling and KLU agree with the forced 2 ps step within 0.001 dB and 0.01% at slow_cold, in 6.6 instead of 9.1 minutes.
+     - Trapezoidal integration with a 100 ps step ceiling and KLU. With ``trtol`` 1 it agreed with the forced 2 ps step within 0.001 dB and 0.01% at slow_cold on the first design; on the present one it took 18 minutes at tt, and the default ``trtol`` now reads Gc within 0.002 dB and power within 0.07% of the forced step at slow_cold in 42% of its time, with the gate overlap 1.0 ps high there.
      - The note on the frontend step control, and the frontend's own two-window check.
    * - D4
      - With mismatch at slow_cold the driver chains lost gate pulses in every sample tried, with either chain.
@@ -142,3 +142,8 @@ The plan was reviewed twice before design, and the first landing once after it (
      - high
      - ``gate_bias`` puts the gates at vcm_bb plus half of vg, from eight times the bias core current into two 5.6 kohm rppd resistors, which settle in about 25 ns. The spread fell to about 2% of the period.
      - Bench ``frontend`` (two read-out windows, dead time, overlap and on-time at every corner), ``make vg-sweep``, the note on the switch gate overlap.
+   * - D9
+     - Under a 5 ps step ceiling the truncation error never shortened the I/Q bench's step, and a slow_cold mismatch sample read its I/Q error 0.36 deg away from a forced 0.5 ps step, all of it in the gate-coupling stage.
+     - medium
+     - The I/Q bench holds trapezoidal steps at 2 ps, which read within 0.03 deg of gear at 1 and 0.5 ps at tt and slow_cold in about 60% of the time. The noise bench's transient, which reads levels and an impedance rather than edges, runs under a 20 ps ceiling and moved its figures by at most 0.1%.
+     - The note on the frontend step control; bench ``iq_phase``.
