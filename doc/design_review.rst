@@ -36,7 +36,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - The I/Q phase budget left 0.2 degrees of margin, less than the error of a 30-sample estimate and less than the growth at slow edges.
      - high
      - Random part held to 0.9 degrees at tt, with pull-ups, first driver stages and lo_input sized for the slow corners.
-     - Bench ``iq_phase`` on 30 fixed seeds, which still misses (pending, case L2). ``make iq-phase-200`` runs 200 seeds at tt, slow_cold and fs_cold and is built but not run, because it takes about 10 CPU hours; every slow_cold mismatch sample tried lost gate pulses (case D4).
+     - Bench ``iq_phase`` on 30 fixed seeds, which still misses (pending, case L2). ``make iq-phase-200`` ran 200 seeds at tt: sigma 1.445 degrees, 3 sigma -4.22 to +4.45 degrees, every sample one-hot with a figure (``runs/iq_phase_200_tt.txt``). The 30 seeds of the row read a sigma of 0.945, a narrow draw, so a 30-sample figure can read a third low. slow_cold and fs_cold have not been run at 200 seeds (about 6 CPU hours each).
    * - R6
      - Figures read during start-up came out about 0.7 dB low.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - The CI time counted samples and planted faults once.
      - medium
      - Runs are counted as benches times corners times samples, and each planted fault will be aimed at a bench under 2 minutes.
-     - ``.ci/run`` prints the CPU time of each bench.
+     - ``.ci/run`` prints the CPU time of each bench. The clean-clone run on 1c970de took 27 minutes on 8 cores (184 CPU minutes of benches); the frontend bench still takes 10 to 17 minutes a corner against 8 (pending, case D3).
    * - R11
      - With no LO the divider state was undefined and ``ready`` still rose.
      - low
@@ -85,7 +85,7 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - L2
      - The I/Q error's sigma of about 1.5 degrees was not attributed by stage.
      - high
-     - ``nonquad.stages`` traces every gate edge back through the driver stages, the divider and CK or CKB, and splits the variance over the 30 seeds. With the present chain the sigma is 0.95 degree (3 sigma -2.81 to +2.86 degrees, third recorded attempt), and the second driver stage holds 46% of the variance. Meeting 1.5 degrees needs about four times less variance, which the slow_cold edges have not yet allowed. Not met (pending).
+     - ``nonquad.stages`` traces every gate edge back through the driver stages, the divider and CK or CKB, and splits the variance over the 30 seeds. With the present chain the row's 30 seeds read a sigma of 0.95 degree (3 sigma -2.81 to +2.86 degrees, third recorded attempt), but 200 seeds read 1.445 degrees (3 sigma -4.22 to +4.45), no narrower than the first chain's 30-seed figures of 1.43 to 1.72. Over the 200 seeds the second driver stage holds 30% of the variance, the third 23%, lo_input 20%, the fourth 19% and the first 16%. Meeting 1.5 degrees needs about eight times less variance. Not met (pending).
      - ``tests/test_stages.py``, bench ``iq_phase`` with samples, the note on the I/Q phase variance by stage.
    * - L3
      - With vdda fed through 1 nH and 0.3 ohm the systematic I/Q error rose from 0.19 to 1.15 degrees at slow_cold, and the switched rails resonated with the feed near the LO.
@@ -116,7 +116,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - With mismatch at slow_cold the driver chains lost gate pulses in every sample tried, with either chain.
      - high
      - With the divider on vdda and the present chain, three fixed-seed samples at slow_cold kept every gate pulse and stayed one-hot, with 8.9 to 17.2 ps of overlap and at most 0.8 ps of dead time in the iq_phase testbench, which reads before the gate bias has settled.
-     - Bench ``iq_phase`` at slow_cold with samples, ``make iq-phase-200`` (not run yet).
+     - Bench ``iq_phase`` at slow_cold with samples; ``make iq-phase-200`` has run at tt only (200 seeds, all one-hot), not yet at slow_cold and fs_cold.
    * - D5
      - CK and CKB are both low for 5.0 to 8.2 ns after en_lo rises, because the self-biased input stages start with their inputs at 0 V, and with no LO they stop 34 to 376 mV inside the rails.
      - medium
@@ -140,10 +140,15 @@ The plan was reviewed twice before design, and the first landing once after it (
    * - D8
      - With a fixed vg the on-time at the threshold spread by 4 to 5% of the period over the corners, more than the 4.3% window between dead time and 20 ps of overlap, because vcm_bb, and with it the threshold, moves from 0.20 to 0.40 V over temperature while the gate swing stays put. A first gate bias network of 22 kohm settled in about 90 ns, slower than the frontend bench's read-out.
      - high
-     - ``gate_bias`` puts the gates at vcm_bb plus half of vg, from eight times the bias core current into two 5.6 kohm rppd resistors, which settle in about 25 ns. The spread fell to about 2% of the period.
-     - Bench ``frontend`` (two read-out windows, dead time, overlap and on-time at every corner), ``make vg-sweep``, the note on the switch gate overlap.
+     - ``gate_bias`` puts the gates at vcm_bb plus half of vg, from eight times the bias core current into two 5.6 kohm rppd resistors, which settle in about 25 ns. The spread fell to about 2% of the period. Over vg from 0.25 to 0.65 V only 0.45 and 0.55 V keep tt and slow_cold both free of dead time and within 20 ps of overlap.
+     - Bench ``frontend`` (two read-out windows, dead time, overlap and on-time at every corner), ``make vg-sweep`` (``runs/vg_sweep.txt``), the note on the switch gate overlap.
    * - D9
      - Under a 5 ps step ceiling the truncation error never shortened the I/Q bench's step, and a slow_cold mismatch sample read its I/Q error 0.36 deg away from a forced 0.5 ps step, all of it in the gate-coupling stage.
      - medium
      - The I/Q bench holds trapezoidal steps at 2 ps, which read within 0.03 deg of gear at 1 and 0.5 ps at tt and slow_cold in about 60% of the time. The noise bench's transient, which reads levels and an impedance rather than edges, runs under a 20 ps ceiling and moved its figures by at most 0.1%.
      - The note on the frontend step control; bench ``iq_phase``.
+   * - D10
+     - With mismatch the gate overlap at tt in the iq_phase bench ran from 16.8 to 25.6 ps over 200 seeds, so some samples pass the 20 ps that the whole circuit meets at nominal (14.2 ps at tt in the frontend bench); no sample showed dead time.
+     - low
+     - None yet: the overlap window is met at nominal at every corner, and the spread comes from the same driver mismatch as the I/Q error (case L2).
+     - ``make iq-phase-200`` (``runs/iq_phase_200_tt.txt`` and the sample folders it leaves under ``build/``), the note on the I/Q phase variance by stage.

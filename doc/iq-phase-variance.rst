@@ -155,3 +155,53 @@ The present chain, after the divider and drivers moved to vdda (divider pull-up 
 This is the third recorded attempt at the row. The sigma fell from 1.43 to 0.95 degrees. lo_input fell from 0.88 to 0.71 degrees and the divider from 0.37 to 0.21 with their wider devices, and the first driver stage from 0.53 to 0.40. The second driver stage, whose 3.25 um NMOS ends the pulse that the stage narrows, now holds almost half of the variance.
 
 Meeting 1.5 degrees at 3 sigma needs a sigma of 0.5 degree, so the variance must fall by a factor of about 3.6, and more for a 30-sample run to pass with some margin. The random error comes from the length and threshold spread of the short devices that start and end each edge, so each stage's part falls only as the square root of its gate area, and the driver stages and lo_input would need three to five times their gate area. Each such step loads the stage before it and slows the edges at slow_cold, where the overlap window and the divider's one-hot margin were the limits of this attempt. That trade has not been simulated, and the row stays open with its best figure.
+
+Two hundred samples
+-------------------
+
+``make iq-phase-200`` ran the same bench at tt on 200 fixed seeds (``runs/iq_phase_200_tt.txt``), with the divider and switch quad extracted and the bench holding trapezoidal steps at 2 ps (the note on the frontend step control compares that step with the earlier gear at 1 ps; on seed 1 at tt they agree within 0.0001 degree). Every sample printed a figure and stayed one-hot with no dead time. The gate overlap at the threshold ran from 16.8 to 25.6 ps over the samples in this bench, whose TIA inputs are a load model, against 18.6 ps for its first sample; mismatch thus takes some samples past the 20 ps that the whole circuit meets at nominal (14.3 ps at tt in the frontend bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Mean, deg
+     - Sigma, deg
+     - Part of variance
+   * - lo_input
+     - -0.042
+     - 0.769
+     - 20.2%
+   * - divider
+     - -0.101
+     - 0.229
+     - 3.3%
+   * - driver stage 1
+     - -0.046
+     - 0.464
+     - 15.6%
+   * - driver stage 2
+     - +0.111
+     - 0.615
+     - 29.8%
+   * - driver stage 3
+     - +0.072
+     - 0.444
+     - 23.0%
+   * - driver stage 4
+     - +0.078
+     - 0.533
+     - 19.0%
+   * - gate coupling
+     - +0.046
+     - 0.275
+     - -10.9%
+   * - total
+     - +0.118
+     - 1.445
+     - 3 sigma -4.22 to +4.45 deg
+
+The first 30 seeds are the row's own and read the table above again (sigma 0.945). The following blocks of seeds, five of 30 and a last one of 20, read sigmas of 1.14 to 1.62 degrees. For a normal population of sigma 1.445, a 30-sample sigma of 0.945 or less has a chance of about 0.3%; the 200 values pass a normality test (Shapiro-Wilk p = 0.57) and the largest lie at -4.49 and +4.35 degrees, so no single outlier carries the difference. Nothing ties a seed's draws to the same devices in netlists whose device lists differ, so the earlier chains' 30-seed figures are best read as independent draws, each with about 25% uncertainty on its sigma.
+
+The third attempt therefore did not narrow the spread as its 30-sample figure showed: at 200 samples its sigma is about that of the first chain at 30. Meeting 1.5 degrees at 3 sigma needs a sigma of 0.5 degree, about eight times less variance than measured, spread over five stages of which none holds more than 30%. With each stage's part falling as the square root of its gate area, that is roughly eight times the gate area of every stage from lo_input to the last driver, which would load the divider and slow the slow_cold edges well past the overlap window and the divider's one-hot margin. A calibrated or trimmed phase, which the row excludes (untrimmed), or a different LO architecture would be needed; the row stays open with its best figure.
+

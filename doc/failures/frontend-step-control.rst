@@ -79,3 +79,5 @@ The noise bench and the I/Q bench
 The noise bench's lo_core transient forced a 2 ps step for its 95 ns. Trapezoidal steps under a 20 ps ceiling read the noise figure within 0.001 dB, the baseband impedance within 0.1% and the on-level of the gate within 1 mV at tt, in half the time (7.5 minutes with eight runs sharing the machine, against 14.7 minutes for the forced step with three).
 
 In the I/Q bench a ceiling does not serve. Under a 5 ps ceiling the truncation error never shortened the step: every step in the read-out window was 5.00 ps, and a mismatch sample at slow_cold read an error of 1.16 deg against 0.80 deg with gear at a forced 0.5 ps, the difference all in the gate-coupling stage. Gear at 3 ps, gear with ``trtol`` 1 and trapezoidal steps under the same ceiling read 0.61 to 0.87 deg, and a spline through the raw points read the same as the linear record, so the error was made in the integration, not in the read-out. Trapezoidal steps held at 2 ps read 0.777 deg at slow_cold (0.795 at 1 ps) and 0.2137 deg at tt against 0.2136 deg with gear at a forced 1 ps, in about 60% of the time, and the bench now runs them.
+
+Two more ways to a shorter frontend run were tried at tt and not kept. The default relative tolerance (``reltol`` 1e-3) took 4.8 minutes, against 8.9 for the kept setting with more runs sharing the machine, and read Gc 0.035 dB low and the gate overlap 0.85 ps high. A run that held the default tolerance for the first 140 ns and tightened it after a ``stop`` and ``resume`` wrote a record whose RF pins read a few tens of microvolts, so the read-out found no tone; it was not taken further. In the clean-clone CI run on 1c970de the kept setting took 10 to 17 minutes a corner with ten runs sharing eight cores, more than the 8 minutes aimed at (pending).

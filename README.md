@@ -18,16 +18,16 @@ Nonquad is the receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13
 
 ## Results
 
-Every figure below was made by the clean-clone CI run of 2026-12-20 (`.ci/run` on commit 447df79, which runs `signoff run` on `signoff/nonquad.toml` and `signoff/core.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold. The rows of `signoff/nonquad.toml` simulate the drawn divider and switch quad from their layout (capacitance only) and every other block from its schematic. `signoff/core.toml` ends SIGNOFF PASS. The model does not exist yet.
+Every figure below was made by the clean-clone CI run of 2026-12-20 (`.ci/run` on commit 1c970de, which runs `signoff run` on `signoff/nonquad.toml` and `signoff/core.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold. The rows of `signoff/nonquad.toml` simulate the drawn divider and switch quad from their layout (capacitance only) and every other block from its schematic. `signoff/core.toml` ends SIGNOFF PASS. The model does not exist yet.
 
 | Figure | tt | Worst corner | Limit | From |
 |---|---|---|---|---|
-| Conversion transconductance Gc, RF pins to TIA inputs, tone at the LO | 33.6 mS | 26.2 mS (slow_cold) | at least 10 mS | whole circuit, schematic with the divider and switch quad extracted |
+| Conversion transconductance Gc, RF pins to TIA inputs, tone at the LO | 33.6 mS | 26.1 mS (slow_cold) | at least 10 mS | whole circuit, schematic with the divider and switch quad extracted |
 | Divider periods not one-hot, last 16 LO periods | 0 | 0 (every corner) | 0 | whole circuit, schematic with the divider and switch quad extracted |
 | Receive power | 29.5 mW | 48.2 mW at fast_hot (no limit there) | at most 32 mW at tt | whole circuit, schematic with the divider and switch quad extracted |
 | Power-down supply current, LO driven | | 3.72 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit, schematic |
 | DSB noise figure at 2 MHz (.noise estimate) | 2.70 dB | 3.61 dB (slow_hot) | at most 7 dB | LNTA and held-on switch with TIAs, baseband impedance measured in a running lo_core |
-| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -2.81 to +2.86 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, schematic with the divider and switch quad extracted, missed |
+| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -2.81 to +2.86 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, schematic with the divider and switch quad extracted, missed; 200 samples read -4.22 to +4.45 deg (`make iq-phase-200`) |
 | Differential phase margin, lowest loop, both loads | 68.2 deg | 65.4 deg (fast_hot) | at least 45 deg | biquad, schematic |
 | Common-mode phase margin, lowest loop, both loads | 60.3 deg | 56.1 deg (fast_hot) | at least 45 deg | biquad, schematic |
 | Bias start-up to 95% | 27 ns | 43 ns (slow_hot) | at most 1000 ns | bias, schematic |
@@ -40,15 +40,27 @@ The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 17
 
 | Corner | Dead time | Overlap | On-time, % of the LO period |
 |---|---|---|---|
-| tt | 0 | 14.3 ps | 28.0 |
-| slow_cold | 0 | 6.9 ps | 26.1 to 26.5 |
-| slow_hot | 0 | 8.7 ps | 26.7 to 26.8 |
-| fast_hot | 0 | 12.8 ps | 27.7 |
-| fs_cold | 0 | 10.6 ps | 27.2 to 27.3 |
+| tt | 0 | 14.2 ps | 28.0 |
+| slow_cold | 0 | 7.9 ps | 26.0 to 26.4 |
+| slow_hot | 0 | 8.6 ps | 26.6 to 26.8 |
+| fast_hot | 0 | 12.9 ps | 27.7 |
+| fs_cold | 0 | 10.5 ps | 27.2 to 27.3 |
+
+Against the vg pin, `make vg-sweep` (`runs/vg_sweep.txt`, schematic with the divider and switch quad extracted) reads:
+
+| vg set | tt: Gc, gate overlap, NF | slow_cold: Gc, gate dead time or overlap, NF |
+|---|---|---|
+| 0.25 V | 33.3 mS, 6.5 ps, 2.61 dB | 23.9 mS, 8.9 ps dead, 2.72 dB |
+| 0.35 V | 33.5 mS, 10.4 ps, 2.65 dB | 25.2 mS, 2.1 ps dead and 0.9 ps overlap, 2.78 dB |
+| 0.45 V | 33.6 mS, 14.2 ps, 2.70 dB | 26.1 mS, 7.9 ps, 2.83 dB |
+| 0.55 V | 33.7 mS, 18.0 ps, 2.75 dB | 26.7 mS, 13.4 ps, 2.90 dB |
+| 0.65 V | 33.8 mS, 21.8 ps, 2.81 dB | 27.1 mS, 19.5 ps, 2.98 dB |
+
+Only 0.45 and 0.55 V keep both corners free of dead time and within 20 ps of overlap; a higher vg buys Gc with overlap and noise. Power moves by less than 0.2% over the sweep.
 
 The I/Q row, the LO chain's start and idle states, the model and the sequencer are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is printed at the five corners by `make lnta`.
 
-The CI run took 41 minutes on 8 cores, more than the 30 minutes it aims at. Its benches took 288 CPU minutes, of which the frontend bench took 21 minutes a corner, each of the 30 I/Q samples 2.8 minutes and the noise bench 17 minutes a corner.
+The CI run took 27 minutes on 8 cores, with two runs of `make vg-sweep` sharing the machine throughout. Its benches took 184 CPU minutes: the frontend bench 10 to 17 minutes a corner (tt 15, fast_hot 17), the noise bench 8 to 12 minutes a corner, and each of the 30 I/Q samples 1.9 minutes. The frontend bench's step control is compared with a forced 2 ps step in the note on the frontend step control; at slow_cold it reads the gate overlap 1.0 ps higher than the forced step (7.9 against 6.9 ps).
 
 ![LO phases at tt](doc/figures/lo_phases_tt.png)
 
@@ -108,11 +120,11 @@ Two commands set up and run everything on a fresh machine, from the project root
 |---|---|---|
 | `make lo-corners` | `runs/lo_corners.txt` | lo_core at 4.22 and 4.34 GHz at tt, slow_cold, fs_cold and sf (1.08 V, -40 and 85 C); fails unless every corner is one-hot |
 | `make crossed-corners` | `runs/crossed_corners.txt` | each block's shortest bench at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and with bcs passives, ss with bcs passives at both temperatures, and ff with wcs passives, judged against the locked rows |
-| `make vg-sweep` | `runs/vg_sweep.txt` | Gc, power, gate dead time, overlap and on-time, and the noise figure, against vg from 0.25 to 0.65 V at tt and slow_cold |
+| `make vg-sweep` | `runs/vg_sweep.txt` | Gc, power, gate dead time, overlap and on-time, and the noise figure, against vg from 0.25 to 0.65 V at tt and slow_cold; exits 1 while the model_agreement row has no figure |
 | `make noise-impedance` | `runs/noise_impedance.txt` | a 20 MHz current into the I TIA inputs of the running whole circuit at tt, slow_cold and slow_hot, against the baseband impedance of the noise bench; fails beyond 20% |
 | `make power-down-devices` | `runs/power_down_devices.txt` | every MOS device above 10 nA in power-down at fast_hot |
 | `make lo-states` | `runs/lo_states.txt` | the en_lo release with the LO running (CK and CKB never low together for longer than at their crossings in steady operation) and lo_core enabled with no LO (CK and CKB within 60 mV of the rails, divider outputs still) |
-| `make iq-phase-200` | `runs/iq_phase_200.txt` | 200 fixed-seed mismatch samples of the I/Q phase error at tt, slow_cold and fs_cold, about 28 CPU hours; not run yet |
+| `make iq-phase-200` | `runs/iq_phase_200_CORNER.txt` | 200 fixed-seed mismatch samples of the I/Q phase error at tt, slow_cold and fs_cold, about 6 CPU hours a corner, with the stage split; run at tt (3 sigma -4.22 to +4.45 deg, missed), not yet at slow_cold and fs_cold |
 
 `make lnta` prints the LNTA block's pin Gm at the five corners and is part of `make check`.
 
