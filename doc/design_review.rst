@@ -148,7 +148,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - The I/Q bench holds trapezoidal steps at 2 ps, which read within 0.03 deg of gear at 1 and 0.5 ps at tt and slow_cold in about 60% of the time. The noise bench's transient, which reads levels and an impedance rather than edges, runs under a 20 ps ceiling and moved its figures by at most 0.1%.
      - The note on the frontend step control; bench ``iq_phase``.
    * - D10
-     - With mismatch the gate overlap at tt in the iq_phase bench ran from 16.8 to 25.6 ps over 200 seeds, so some samples pass the 20 ps that the whole circuit meets at nominal (14.2 ps at tt in the frontend bench); no sample showed dead time.
+     - With mismatch the gate overlap at tt in the iq_phase bench read 20.6 ps on average with a sigma of 1.6 ps over 200 seeds (16.8 to 25.6 ps, 120 seeds above 20 ps), against 18.7 ps without mismatch in the same bench, which reads before the gate bias has settled; the whole circuit reads 14.2 ps at tt. No seed showed dead time.
      - low
-     - None yet: the overlap window is met at nominal at every corner, and the spread comes from the same driver mismatch as the I/Q error (case L2).
+     - None yet: the overlap window is met without mismatch at every corner in the whole circuit, and mismatch adds about 2 ps to the worst hand-over with a sigma of 1.6 ps, from the same driver mismatch as the I/Q error (case L2). The dead-time side at the slow corners is what the 200-seed runs at slow_cold and fs_cold are for.
      - ``make iq-phase-200`` (``runs/iq_phase_200_tt.txt`` and the sample folders it leaves under ``build/``), the note on the I/Q phase variance by stage.

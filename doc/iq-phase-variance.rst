@@ -159,7 +159,7 @@ Meeting 1.5 degrees at 3 sigma needs a sigma of 0.5 degree, so the variance must
 Two hundred samples
 -------------------
 
-``make iq-phase-200`` ran the same bench at tt on 200 fixed seeds (``runs/iq_phase_200_tt.txt``), with the divider and switch quad extracted and the bench holding trapezoidal steps at 2 ps (the note on the frontend step control compares that step with the earlier gear at 1 ps; on seed 1 at tt they agree within 0.0001 degree). Every sample printed a figure and stayed one-hot with no dead time. The gate overlap at the threshold ran from 16.8 to 25.6 ps over the samples in this bench, whose TIA inputs are a load model, against 18.6 ps for its first sample; mismatch thus takes some samples past the 20 ps that the whole circuit meets at nominal (14.3 ps at tt in the frontend bench).
+``make iq-phase-200`` ran the same bench at tt on 200 fixed seeds (``runs/iq_phase_200_tt.txt``), with the divider and switch quad extracted and the bench holding trapezoidal steps at 2 ps (the note on the frontend step control compares that step with the earlier gear at 1 ps; on seed 1 at tt they agree within 0.0001 degree). Every sample printed a figure and stayed one-hot with no dead time. The gate overlap at the threshold read 20.6 ps on average with a sigma of 1.6 ps (16.8 to 25.6 ps), against 18.7 ps without mismatch in the same bench, which reads before the gate bias has settled and whose TIA inputs are a load model; the whole circuit reads 14.2 ps at tt without mismatch.
 
 .. list-table::
    :header-rows: 1
