@@ -58,7 +58,7 @@ Against the vg pin, `make vg-sweep` (`runs/vg_sweep.txt`, schematic with the div
 
 Only 0.45 and 0.55 V keep both corners free of dead time and within 20 ps of overlap; a higher vg buys Gc with overlap and noise. Power moves by less than 0.2% over the sweep.
 
-The I/Q row, the LO chain's start and idle states, the model and the sequencer are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is printed at the five corners by `make lnta`.
+The I/Q row, the LO chain's start and idle states, the frontend bench's run time, the model and the sequencer are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is printed at the five corners by `make lnta`.
 
 The CI run took 27 minutes on 8 cores, with two runs of `make vg-sweep` sharing the machine throughout. Its benches took 184 CPU minutes: the frontend bench 10 to 17 minutes a corner (tt 15, fast_hot 17), the noise bench 8 to 12 minutes a corner, and each of the 30 I/Q samples 1.9 minutes. The frontend bench's step control is compared with a forced 2 ps step in the note on the frontend step control; at slow_cold it reads the gate overlap 1.0 ps higher than the forced step (7.9 against 6.9 ps).
 
