@@ -36,7 +36,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - The I/Q phase budget left 0.2 degrees of margin, less than the error of a 30-sample estimate and less than the growth at slow edges.
      - high
      - Random part held to 0.9 degrees at tt, with pull-ups, first driver stages and lo_input sized for the slow corners.
-     - Bench ``iq_phase`` on 30 fixed seeds, which still misses (pending, case L2). ``make iq-phase-200`` ran 200 seeds at tt: sigma 1.445 degrees, 3 sigma -4.22 to +4.45 degrees, every sample one-hot with a figure (``runs/iq_phase_200_tt.txt``). The 30 seeds of the row read a sigma of 0.945, a narrow draw, so a 30-sample figure can read a third low. slow_cold and fs_cold have not been run at 200 seeds (about 6 CPU hours each).
+     - Bench ``iq_phase`` on 30 fixed seeds, which still misses (pending, case L2). ``make iq-phase-200`` ran 200 seeds at tt: sigma 1.445 degrees, 3 sigma -4.22 to +4.45 degrees, every sample one-hot with a figure (``runs/iq_phase_200_tt.txt``). The 30 seeds of the row read a sigma of 0.945, a narrow draw, so a 30-sample figure can read a third low. At slow_cold 200 seeds read -6.40 to +6.12 degrees and at fs_cold -4.47 to +4.62, all one-hot.
    * - R6
      - Figures read during start-up came out about 0.7 dB low.
      - medium
@@ -116,7 +116,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - With mismatch at slow_cold the driver chains lost gate pulses in every sample tried, with either chain.
      - high
      - With the divider on vdda and the present chain, three fixed-seed samples at slow_cold kept every gate pulse and stayed one-hot, with 8.9 to 17.2 ps of overlap and at most 0.8 ps of dead time in the iq_phase testbench, which reads before the gate bias has settled.
-     - Bench ``iq_phase`` at slow_cold with samples; ``make iq-phase-200`` has run at tt only (200 seeds, all one-hot), not yet at slow_cold and fs_cold.
+     - Bench ``iq_phase`` at slow_cold with samples; ``make iq-phase-200`` at tt, slow_cold and fs_cold (200 seeds each, all one-hot; at slow_cold 90 seeds show gate dead time, case D10).
    * - D5
      - CK and CKB are both low for 5.0 to 8.2 ns after en_lo rises, because the self-biased input stages start with their inputs at 0 V, and with no LO they stop 34 to 376 mV inside the rails.
      - medium
@@ -148,7 +148,7 @@ The plan was reviewed twice before design, and the first landing once after it (
      - The I/Q bench holds trapezoidal steps at 2 ps, which read within 0.03 deg of gear at 1 and 0.5 ps at tt and slow_cold in about 60% of the time. The noise bench's transient, which reads levels and an impedance rather than edges, runs under a 20 ps ceiling and moved its figures by at most 0.1%.
      - The note on the frontend step control; bench ``iq_phase``.
    * - D10
-     - With mismatch the gate overlap at tt in the iq_phase bench read 20.6 ps on average with a sigma of 1.6 ps over 200 seeds (16.8 to 25.6 ps, 120 seeds above 20 ps), against 18.7 ps without mismatch in the same bench, which reads before the gate bias has settled; the whole circuit reads 14.2 ps at tt. No seed showed dead time.
-     - low
-     - None yet: the overlap window is met without mismatch at every corner in the whole circuit, and mismatch adds about 2 ps to the worst hand-over with a sigma of 1.6 ps, from the same driver mismatch as the I/Q error (case L2). The dead-time side at the slow corners is what the 200-seed runs at slow_cold and fs_cold are for.
+     - With mismatch the gate overlap at tt in the iq_phase bench read 20.6 ps on average with a sigma of 1.6 ps over 200 seeds (16.8 to 25.6 ps, 120 seeds above 20 ps), against 18.7 ps without mismatch in the same bench, which reads before the gate bias has settled; the whole circuit reads 14.2 ps at tt. No seed showed dead time at tt or fs_cold, but at slow_cold 90 of 200 seeds showed dead time at some hand-over, up to 19 ps, where the same bench reads 9.3 ps of overlap without mismatch.
+     - medium
+     - None yet (pending, in the row of the 200-seed runs). The window is met without mismatch at every corner in the whole circuit; mismatch moves the worst hand-over by a few ps with the same driver mismatch as the I/Q error (case L2), and at slow_cold the 7.9 ps of overlap that the whole circuit has is less than that spread. The bench reads before the gate bias has settled, so the whole circuit's count may differ; it has not been run with mismatch.
      - ``make iq-phase-200`` (``runs/iq_phase_200_tt.txt`` and the sample folders it leaves under ``build/``), the note on the I/Q phase variance by stage.

@@ -205,3 +205,5 @@ The first 30 seeds are the row's own and read the table above again (sigma 0.945
 
 The third attempt therefore did not narrow the spread as its 30-sample figure showed: at 200 samples its sigma is about that of the first chain at 30. Meeting 1.5 degrees at 3 sigma needs a sigma of 0.5 degree, about eight times less variance than measured, spread over five stages of which none holds more than 30%. With each stage's part falling as the square root of its gate area, that is roughly eight times the gate area of every stage from lo_input to the last driver, which would load the divider and slow the slow_cold edges well past the overlap window and the divider's one-hot margin. A calibrated or trimmed phase, which the row excludes (untrimmed), or a different LO architecture would be needed; the row stays open with its best figure.
 
+The same run at slow_cold and fs_cold (``runs/iq_phase_200_slow_cold.txt``, ``runs/iq_phase_200_fs_cold.txt``) read a sigma of 2.09 degrees (3 sigma -6.40 to +6.12) and 1.52 degrees (-4.47 to +4.62), every seed one-hot. At fs_cold the split is like tt's, with the second driver stage largest (39%). At slow_cold the fourth driver stage reads 59% and the gate coupling -75%, because in 90 of the 200 seeds some hand-over has dead time (up to 19 ps) and the gate edges there are slow and wide apart; the note's stage shares are least telling at that corner.
+

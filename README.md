@@ -124,7 +124,7 @@ Two commands set up and run everything on a fresh machine, from the project root
 | `make noise-impedance` | `runs/noise_impedance.txt` | a 20 MHz current into the I TIA inputs of the running whole circuit at tt, slow_cold and slow_hot, against the baseband impedance of the noise bench; fails beyond 20% |
 | `make power-down-devices` | `runs/power_down_devices.txt` | every MOS device above 10 nA in power-down at fast_hot |
 | `make lo-states` | `runs/lo_states.txt` | the en_lo release with the LO running (CK and CKB never low together for longer than at their crossings in steady operation) and lo_core enabled with no LO (CK and CKB within 60 mV of the rails, divider outputs still) |
-| `make iq-phase-200` | `runs/iq_phase_200_CORNER.txt` | 200 fixed-seed mismatch samples of the I/Q phase error at tt, slow_cold and fs_cold, about 6 CPU hours a corner, with the stage split; run at tt (3 sigma -4.22 to +4.45 deg, missed), not yet at slow_cold and fs_cold |
+| `make iq-phase-200` | `runs/iq_phase_200_CORNER.txt` | 200 fixed-seed mismatch samples of the I/Q phase error at tt, slow_cold and fs_cold, about 6 CPU hours a corner, with the stage split; 3 sigma -4.22 to +4.45 deg at tt, -6.40 to +6.12 at slow_cold and -4.47 to +4.62 at fs_cold, all one-hot, missed |
 
 `make lnta` prints the LNTA block's pin Gm at the five corners and is part of `make check`.
 
