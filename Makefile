@@ -159,5 +159,16 @@ vg-sweep: venv
 		grep -E '^row ' build/vg_sweep.log; \
 	} > runs/vg_sweep.txt; cat runs/vg_sweep.txt; exit $$status
 
+# the whole circuit with the tone at lo + 2 mhz, two baseband periods after settling,
+# about two hours a corner on one core; each corner's log is kept in build/ and
+# compared with the model bench of the same corner
+LO2_CORNERS := tt slow_cold
+
+build/lo_plus_2mhz_%.log: benches/lo_plus_2mhz.sp benches/sweeps/lo_plus_2mhz.toml
+	@mkdir -p build
+	@status=0; signoff sim benches/sweeps/lo_plus_2mhz.toml lo_plus_2mhz --corner $* -j 1 \
+		--out build/signoff/lo2_$* > $@.part 2>&1 || status=$$?; \
+	echo "# signoff sim exit status $$status" >> $@.part; mv $@.part $@
+
 clean:
 	rm -rf build

@@ -42,17 +42,51 @@ xload_q bb_qp bb_qn 0 bb_load cl=5p rl=20k
 
 xdut vdda 0 rf_p rf_n lo_p lo_n vg bb_ip bb_in bb_qp bb_qn en_bias en_tia en_lnta en_lo nonquad
 
+* block currents: supplies, the mixer's rf inputs and the tia inputs
+.probe i(xdut.xbias,1)
+.probe i(xdut.xlnta,1)
+.probe i(xdut.xlo,1)
+.probe i(xdut.xtia_i,1)
+.probe i(xdut.xtia_q,1)
+.probe i(xdut.xlo,7)
+.probe i(xdut.xlo,8)
+.probe i(xdut.xtia_i,5)
+.probe i(xdut.xtia_i,6)
+.probe i(xdut.xtia_q,5)
+.probe i(xdut.xtia_q,6)
+
+* lnta copy on its own supply, for its norton equivalent at the cc outputs
+* Its outputs see their wire loads and 1 meg to the baseband common mode, so one ac
+* run reads the open-circuit voltage and a second, with the test current on, the impedance.
+vdd_norton vdda_norton 0 {vdd}
+ren_norton vdda_norton en_norton 1k
+vnorton_rf norton_emf 0 dc 0 ac 1
+rnorton_rf norton_emf norton_port 50
+xnorton_balun norton_port norton_rf_p norton_rf_n balun
+xnorton_bias vdda_norton 0 en_norton ib_norton ib_norton_i ib_norton_q vcm_norton ib_norton_gate bias
+xnorton_load_i ib_norton_i ib_norton_i vdda_norton vdda_norton sg13_lv_pmos w=4u l=0.5u
+xnorton_load_q ib_norton_q ib_norton_q vdda_norton vdda_norton sg13_lv_pmos w=4u l=0.5u
+xnorton vdda_norton 0 en_norton ib_norton norton_rf_p norton_rf_n norton_out_p norton_out_n lnta
+rnorton_p norton_out_p vcm_norton 1meg
+rnorton_n norton_out_n vcm_norton 1meg
+cnorton_wire_p norton_out_p 0 30f
+cnorton_wire_n norton_out_n 0 30f
+inorton_test norton_out_n norton_out_p dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(rf_p) v(rf_n) v(vdda) v(vg) v(xdut.vcm_bb) i(vdd)
-+ v.xdut.vmeter_ip#branch v.xdut.vmeter_in#branch v.xdut.vmeter_qp#branch v.xdut.vmeter_qn#branch
-+ v.xdut.vmeter_bias#branch v.xdut.vmeter_lnta#branch v.xdut.vmeter_lo#branch
-+ v.xdut.vmeter_tia_i#branch v.xdut.vmeter_tia_q#branch
+save v(rf_p) v(rf_n) v(vdda) v(vg) v(xdut.vcm_bb) i(vdd) v(xdut.lna_p) v(xdut.lna_n)
++ v.xdut.vprobe_xtia_i_5#branch v.xdut.vprobe_xtia_i_6#branch
++ v.xdut.vprobe_xtia_q_5#branch v.xdut.vprobe_xtia_q_6#branch
++ v.xdut.vprobe_xbias_1#branch v.xdut.vprobe_xlnta_1#branch v.xdut.vprobe_xlo_1#branch
++ v.xdut.vprobe_xtia_i_1#branch v.xdut.vprobe_xtia_q_1#branch
++ v.xdut.vprobe_xlo_7#branch v.xdut.vprobe_xlo_8#branch
 + v(xdut.xlo.div_ip) v(xdut.xlo.div_qp) v(xdut.xlo.div_in) v(xdut.xlo.div_qn)
 + v(xdut.xlo.xswitch.g_ip) v(xdut.xlo.xswitch.g_qp) v(xdut.xlo.xswitch.g_in) v(xdut.xlo.xswitch.g_qn)
++ v(norton_rf_p) v(norton_rf_n) v(norton_out_p) v(norton_out_n)
 * the step is left to the truncation error, the record is kept on a 2 ps grid
 tran 2p 195n 150n 100p
 linearize
@@ -60,15 +94,19 @@ let vdda = v(vdda)
 let vcm = v(xdut.vcm_bb)
 let vg = v(vg)
 let i_vdda = -i(vdd)
-let i_ip = v.xdut.vmeter_ip#branch
-let i_in = v.xdut.vmeter_in#branch
-let i_qp = v.xdut.vmeter_qp#branch
-let i_qn = v.xdut.vmeter_qn#branch
-let i_bias = v.xdut.vmeter_bias#branch
-let i_lnta = v.xdut.vmeter_lnta#branch
-let i_lo = v.xdut.vmeter_lo#branch
-let i_tia_i = v.xdut.vmeter_tia_i#branch
-let i_tia_q = v.xdut.vmeter_tia_q#branch
+let i_ip = v.xdut.vprobe_xtia_i_5#branch
+let i_in = v.xdut.vprobe_xtia_i_6#branch
+let i_qp = v.xdut.vprobe_xtia_q_5#branch
+let i_qn = v.xdut.vprobe_xtia_q_6#branch
+let i_bias = v.xdut.vprobe_xbias_1#branch
+let i_lnta = v.xdut.vprobe_xlnta_1#branch
+let i_lo = v.xdut.vprobe_xlo_1#branch
+let i_tia_i = v.xdut.vprobe_xtia_i_1#branch
+let i_tia_q = v.xdut.vprobe_xtia_q_1#branch
+let v_mix_p = v(xdut.lna_p)
+let v_mix_n = v(xdut.lna_n)
+let i_mix_p = v.xdut.vprobe_xlo_7#branch
+let i_mix_n = v.xdut.vprobe_xlo_8#branch
 let div_ip = v(xdut.xlo.div_ip)
 let div_qp = v(xdut.xlo.div_qp)
 let div_in = v(xdut.xlo.div_in)
@@ -78,7 +116,23 @@ let gate_qp = v(xdut.xlo.xswitch.g_qp)
 let gate_in = v(xdut.xlo.xswitch.g_in)
 let gate_qn = v(xdut.xlo.xswitch.g_qn)
 wrdata frontend.txt v(rf_p) v(rf_n) vdda vcm vg i_vdda i_ip i_in i_qp i_qn
-+ i_bias i_lnta i_lo i_tia_i i_tia_q div_ip div_qp div_in div_qn gate_ip gate_qp gate_in gate_qn
++ i_bias i_lnta i_lo i_tia_i i_tia_q v_mix_p v_mix_n i_mix_p i_mix_n div_ip div_qp div_in div_qn gate_ip gate_qp gate_in gate_qn
+
+* norton equivalent of the lnta copy at 2140 mhz
+ac lin 1 2.14g 2.14g
+let open_gain = (v(norton_out_p) - v(norton_out_n)) / (v(norton_rf_p) - v(norton_rf_n))
+let open_re = real(open_gain)
+let open_im = imag(open_gain)
+echo "open_gain_re = $&open_re" > norton.txt
+echo "open_gain_im = $&open_im" >> norton.txt
+alter @vnorton_rf[acmag] = 0
+alter @inorton_test[acmag] = 1
+ac lin 1 2.14g 2.14g
+let zout = v(norton_out_p) - v(norton_out_n)
+let zout_re = real(zout)
+let zout_im = imag(zout)
+echo "zout_re_ohm = $&zout_re" >> norton.txt
+echo "zout_im_ohm = $&zout_im" >> norton.txt
 rusage time
 .endc
 .end

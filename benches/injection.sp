@@ -38,13 +38,25 @@ xload_q bb_qp bb_qn 0 bb_load cl=5p rl=20k
 
 xdut vdda 0 rf_p rf_n lo_p lo_n vg bb_ip bb_in bb_qp bb_qn en_bias en_tia en_lnta en_lo nonquad
 
+* block supply currents and the tia inputs
+.probe i(xdut.xbias,1)
+.probe i(xdut.xlnta,1)
+.probe i(xdut.xlo,1)
+.probe i(xdut.xtia_i,1)
+.probe i(xdut.xtia_q,1)
+.probe i(xdut.xtia_i,5)
+.probe i(xdut.xtia_i,6)
+.probe i(xdut.xtia_q,5)
+.probe i(xdut.xtia_q,6)
+
 * 20 MHz differential current of 50 uA a side through 10 kohm, about vcm_bb
-* The source's reference is set to vcm_bb before the run, so that no dc flows.
+* The source's reference is set to vcm_bb before the run, so that no dc flows. It meets
+* the tia inputs on the tia side of their probes, so the probes read the mixer's current.
 vreference reference 0 0.3
 vinject_p inject_p reference dc 0 sin(0 0.5 20meg)
 vinject_n inject_n reference dc 0 sin(0 -0.5 20meg)
-rinject_p inject_p xdut.tia_ip 10k
-rinject_n inject_n xdut.tia_in 10k
+rinject_p inject_p xdut.mix_ip__probe_xtia_i_5 10k
+rinject_n inject_n xdut.mix_in__probe_xtia_i_6 10k
 
 .control
 set num_threads=1
@@ -58,29 +70,29 @@ set vcm = "$&vcm"
 alter vreference dc = $vcm
 destroy all
 
-save v(xdut.tia_ip) v(xdut.tia_in) v(xdut.vcm_bb) v(vdda) i(vdd)
-+ v.xdut.vmeter_bias#branch v.xdut.vmeter_lnta#branch v.xdut.vmeter_lo#branch
-+ v.xdut.vmeter_tia_i#branch v.xdut.vmeter_tia_q#branch
-+ v.xdut.vmeter_ip#branch v.xdut.vmeter_in#branch v.xdut.vmeter_qp#branch v.xdut.vmeter_qn#branch
+save v(xdut.mix_ip__probe_xtia_i_5) v(xdut.mix_in__probe_xtia_i_6) v(xdut.vcm_bb) v(vdda) i(vdd)
++ v.xdut.vprobe_xbias_1#branch v.xdut.vprobe_xlnta_1#branch v.xdut.vprobe_xlo_1#branch
++ v.xdut.vprobe_xtia_i_1#branch v.xdut.vprobe_xtia_q_1#branch
++ v.xdut.vprobe_xtia_i_5#branch v.xdut.vprobe_xtia_i_6#branch v.xdut.vprobe_xtia_q_5#branch v.xdut.vprobe_xtia_q_6#branch
 + v(xdut.xlo.xswitch.g_ip) v(xdut.xlo.xswitch.g_in)
 tran 2p 203n 100n
 linearize
-let v_ip = v(xdut.tia_ip)
-let v_in = v(xdut.tia_in)
+let v_ip = v(xdut.mix_ip__probe_xtia_i_5)
+let v_in = v(xdut.mix_in__probe_xtia_i_6)
 let vcm = v(xdut.vcm_bb)
-let i_ip = v.xdut.vmeter_ip#branch
-let i_in = v.xdut.vmeter_in#branch
-let i_qp = v.xdut.vmeter_qp#branch
-let i_qn = v.xdut.vmeter_qn#branch
+let i_ip = v.xdut.vprobe_xtia_i_5#branch
+let i_in = v.xdut.vprobe_xtia_i_6#branch
+let i_qp = v.xdut.vprobe_xtia_q_5#branch
+let i_qn = v.xdut.vprobe_xtia_q_6#branch
 let gate_ip = v(xdut.xlo.xswitch.g_ip)
 let gate_in = v(xdut.xlo.xswitch.g_in)
 let vdda = v(vdda)
 let i_vdda = -i(vdd)
-let i_bias = v.xdut.vmeter_bias#branch
-let i_lnta = v.xdut.vmeter_lnta#branch
-let i_lo = v.xdut.vmeter_lo#branch
-let i_tia_i = v.xdut.vmeter_tia_i#branch
-let i_tia_q = v.xdut.vmeter_tia_q#branch
+let i_bias = v.xdut.vprobe_xbias_1#branch
+let i_lnta = v.xdut.vprobe_xlnta_1#branch
+let i_lo = v.xdut.vprobe_xlo_1#branch
+let i_tia_i = v.xdut.vprobe_xtia_i_1#branch
+let i_tia_q = v.xdut.vprobe_xtia_q_1#branch
 wrdata injection.txt v_ip v_in vcm i_ip i_in i_qp i_qn gate_ip gate_in
 + vdda i_vdda i_bias i_lnta i_lo i_tia_i i_tia_q
 rusage time

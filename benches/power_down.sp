@@ -30,17 +30,24 @@ xload_q bb_qp bb_qn 0 bb_load cl=5p rl=20k
 
 xdut vdda 0 rf_p rf_n lo_p lo_n vg bb_ip bb_in bb_qp bb_qn en_bias en_tia en_lnta en_lo nonquad
 
+* block supply currents
+.probe i(xdut.xbias,1)
+.probe i(xdut.xlnta,1)
+.probe i(xdut.xlo,1)
+.probe i(xdut.xtia_i,1)
+.probe i(xdut.xtia_q,1)
+
 .control
 set num_threads=1
-save i(vdd) v.xdut.vmeter_bias#branch v.xdut.vmeter_lnta#branch v.xdut.vmeter_lo#branch
-+ v.xdut.vmeter_tia_i#branch v.xdut.vmeter_tia_q#branch
+save i(vdd) v.xdut.vprobe_xbias_1#branch v.xdut.vprobe_xlnta_1#branch v.xdut.vprobe_xlo_1#branch
++ v.xdut.vprobe_xtia_i_1#branch v.xdut.vprobe_xtia_q_1#branch
 tran 5p 20n
 meas tran idd avg i(vdd) from=10n to=20n
-meas tran bias avg v.xdut.vmeter_bias#branch from=10n to=20n
-meas tran lnta avg v.xdut.vmeter_lnta#branch from=10n to=20n
-meas tran lo avg v.xdut.vmeter_lo#branch from=10n to=20n
-meas tran tia_i avg v.xdut.vmeter_tia_i#branch from=10n to=20n
-meas tran tia_q avg v.xdut.vmeter_tia_q#branch from=10n to=20n
+meas tran bias avg v.xdut.vprobe_xbias_1#branch from=10n to=20n
+meas tran lnta avg v.xdut.vprobe_xlnta_1#branch from=10n to=20n
+meas tran lo avg v.xdut.vprobe_xlo_1#branch from=10n to=20n
+meas tran tia_i avg v.xdut.vprobe_xtia_i_1#branch from=10n to=20n
+meas tran tia_q avg v.xdut.vprobe_xtia_q_1#branch from=10n to=20n
 let idd_ua = -idd * 1e6
 let bias_ua = bias * 1e6
 let lnta_ua = lnta * 1e6

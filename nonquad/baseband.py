@@ -90,3 +90,33 @@ def window_disagreement(first, second):
     """Largest relative gap between matching figures of two windows."""
     gaps = [abs(a - b) / max(abs(a), abs(b), 1e-30) for a, b in zip(first, second)]
     return max(gaps)
+
+
+def phasor(time, wave, frequency, begin, end):
+    """Complex amplitude P of the tone at frequency over [begin, end], so that
+    the wave is Re{P exp(j 2 pi f t)} plus an offset, fitted over whole periods."""
+    time = np.asarray(time)
+    wave = np.asarray(wave)
+    if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+        raise FitError("wave is garbled")
+    grid, waves = _uniform(time, begin, end, {"wave": wave}, frequency)
+    angle = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(grid)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, waves["wave"], rcond=None)
+    return complex(a, -b)
+
+
+def iq_balance(in_phase, quadrature):
+    """Gain imbalance in dB (Q over I), phase error in degrees and image
+    rejection in dB of a wanted tone above the LO, from the complex amplitudes
+    of the I and Q outputs. Above the LO, I + jQ turns forwards, so Q lags I
+    by 90 degrees; Q leading I means the channels are swapped, and is refused."""
+    if in_phase == 0 or quadrature == 0:
+        raise FitError("no tone on I or on Q")
+    ratio = quadrature / (-1j * in_phase)
+    if ratio.real <= 0:
+        raise FitError("Q leads I: I and Q swapped")
+    wanted = abs(in_phase + 1j * quadrature)
+    image = abs(np.conj(in_phase) + 1j * np.conj(quadrature))
+    return (float(20 * np.log10(abs(ratio))), float(np.degrees(np.angle(ratio))),
+            float(20 * np.log10(wanted / max(image, 1e-300))))

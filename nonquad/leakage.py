@@ -16,6 +16,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from nonquad import probes
+
 # kit MOS subcircuits and the name of the device inside them
 KIT_MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 KIT_PASSIVE = ("rppd", "cap_cmim")
@@ -175,8 +177,8 @@ def main(stimulus_path):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     root = Path.cwd()
-    stimulus = Path(stimulus_path).read_text()
     stimulus_folder = Path(stimulus_path).parent
+    stimulus = probes.expand(Path(stimulus_path).read_text(), stimulus_folder, folder)
     sources = [netlist.read_text()] + [path.read_text()
                                        for path in own_includes(stimulus, stimulus_folder)]
     devices = mos_devices(read_subcircuits("\n".join(sources)), "nonquad", "xdut")

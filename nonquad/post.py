@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nonquad.baseband import CHANNELS, conversion_gm, mean_power, window_disagreement
+from nonquad.baseband import (CHANNELS, conversion_gm, iq_balance, mean_power, phasor,
+                              window_disagreement)
 from nonquad.edges import PHASES, dead_time_overlap, iq_error_deg, on_time, onehot_errors
 from nonquad.noise import (T0, injected_impedance, noise_class, noise_factor_parts,
                            noise_figure_db)
@@ -28,9 +29,15 @@ GC_AGREEMENT_DB = 0.1
 POWER_AGREEMENT = 0.01
 
 SUPPLIES = ("i_bias", "i_lnta", "i_lo", "i_tia_i", "i_tia_q")
+MIXER_RF = ("v_mix_p", "v_mix_n", "i_mix_p", "i_mix_n")
+NORTON = ("open_gain_re", "open_gain_im", "zout_re_ohm", "zout_im_ohm")
 DIVIDER = tuple(f"div_{name}" for name in PHASES)
 GATES = tuple(f"gate_{name}" for name in PHASES)
 CHAIN = tuple(f"{stage}_{name}" for stage in ("s1", "s2", "s3", "out") for name in PHASES)
+
+# lo + 2 mhz tone, one baseband period a window from 300 ns
+F_TONE = 2e6
+TONE_WINDOWS = ((300e-9, 800e-9), (800e-9, 1300e-9))
 
 # switch turn-on above the baseband common mode, for dead time and overlap
 SWITCH_THRESHOLD = 0.45
@@ -65,7 +72,7 @@ def level(time, columns, name, begin, end):
 
 def frontend():
     names = ("v(rf_p)", "v(rf_n)", "vdda", "vcm", "vg", "i_vdda",
-             *CHANNELS, *SUPPLIES, *DIVIDER, *GATES)
+             *CHANNELS, *SUPPLIES, *MIXER_RF, *DIVIDER, *GATES)
     time, columns = read_record(run_folder() / "frontend.txt", names)
     vdd = level(time, columns, "vdda", *SECOND)
     vcm = level(time, columns, "vcm", *SECOND)
@@ -89,7 +96,11 @@ def frontend():
     dead, overlap = dead_time_overlap(time, gates, threshold, FIRST[0])
     lnta_share = level(time, columns, "i_lnta", *SECOND) / level(time, columns, "i_vdda", *SECOND)
 
+    model = model_gc(time, columns, gc_second, *SECOND)
+
     show("gc_ms", 1e3 * gc_second)
+    for name, value in model.items():
+        show(name, value)
     show("gc_first_window_ms", 1e3 * gc_first)
     show("gc_window_gap_db", gc_gap_db)
     show("power_mw", 1e3 * power_second)
@@ -109,6 +120,75 @@ def frontend():
         raise SystemExit(f"windows disagree: Gc by {gc_gap_db:.3f} dB, power by "
                          f"{100 * power_gap:.2f}%, so the circuit has not settled")
 
+
+
+def norton_gm(open_gain, z_out):
+    return open_gain / z_out
+
+
+def network_current(gm, z_out, z_rf):
+    return gm * z_out / (z_out + z_rf)
+
+def model_gc(time, columns, gc, begin, end):
+    """The model's Gc from the block analyses of the same run, and its error
+    against the whole circuit's gc.
+
+    The LNTA copy's Norton equivalent comes from its two AC runs; the switched
+    network's RF impedance and its conversion into the TIAs are read at
+    lo_core's terminals in the running circuit. The model's share of the
+    LNTA's current that enters the network then gives Gc.
+    """
+    values = read_scalars(run_folder() / "norton.txt")
+    missing = [name for name in NORTON if name not in values]
+    if missing:
+        raise SystemExit(f"norton.txt has no {', '.join(missing)}")
+    open_gain = complex(values["open_gain_re"], values["open_gain_im"])
+    z_out = complex(values["zout_re_ohm"], values["zout_im_ohm"])
+
+    pins = phasor(time, columns["v(rf_p)"] - columns["v(rf_n)"], F_LO, begin, end)
+    v_rf = phasor(time, columns["v_mix_p"] - columns["v_mix_n"], F_LO, begin, end)
+    i_rf = phasor(time, (columns["i_mix_p"] - columns["i_mix_n"]) / 2, F_LO, begin, end)
+    z_rf = v_rf / i_rf
+    conversion = gc * abs(pins) / abs(i_rf)
+
+    gm_pin = norton_gm(open_gain, z_out)
+    i_rf_model = network_current(gm_pin, z_out, z_rf)
+    gc_model = conversion * abs(i_rf_model)
+    return {"norton_gm_ms": 1e3 * abs(gm_pin), "zout_re_ohm": z_out.real,
+            "zout_im_ohm": z_out.imag, "z_rf_re_ohm": z_rf.real, "z_rf_im_ohm": z_rf.imag,
+            "network_share": abs(i_rf_model) / abs(gm_pin),
+            "conversion": conversion, "gc_model_ms": 1e3 * gc_model,
+            "gc_model_error_db": 20 * math.log10(gc_model / gc)}
+
+def lo_plus_2mhz():
+    """Conversion gain from the RF pins to the differential I output, and the
+    I/Q balance, with the tone at LO + 2 MHz, over two baseband periods."""
+    names = ("v(rf_p)", "v(rf_n)", "vdda", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)",
+             "vcm", "vg_bias")
+    time, columns = read_record(run_folder() / "lo_plus_2mhz.txt", names)
+    rf = columns["v(rf_p)"] - columns["v(rf_n)"]
+    in_phase = columns["v(bb_ip)"] - columns["v(bb_in)"]
+    quadrature = columns["v(bb_qp)"] - columns["v(bb_qn)"]
+
+    figures = []
+    for begin, end in TONE_WINDOWS:
+        pins = phasor(time, rf, F_LO + F_TONE, begin, end)
+        out_i = phasor(time, in_phase, F_TONE, begin, end)
+        out_q = phasor(time, quadrature, F_TONE, begin, end)
+        figures.append((20 * math.log10(abs(out_i) / abs(pins)), *iq_balance(out_i, out_q)))
+    (gain_first, *_), (gain, gain_q, phase, rejection) = figures
+    gap_db = abs(gain - gain_first)
+
+    show("gain_db", gain)
+    show("gain_first_period_db", gain_first)
+    show("gain_period_gap_db", gap_db)
+    show("iq_gain_imbalance_db", gain_q)
+    show("iq_phase_error_deg", phase)
+    show("image_rejection_db", rejection)
+    show("vg_bias_drift_mv", 1e3 * (level(time, columns, "vg_bias", *TONE_WINDOWS[1])
+                                   - level(time, columns, "vg_bias", *TONE_WINDOWS[0])))
+    if gap_db > GC_AGREEMENT_DB:
+        raise SystemExit(f"baseband periods disagree by {gap_db:.3f} dB, so the circuit has not settled")
 
 def iq_phase():
     """I/Q error of the switch gate edges and its share from each stage of the
@@ -312,7 +392,8 @@ def read_contributions(path):
     return totals
 
 
-BENCHES = {"frontend": frontend, "iq_phase": iq_phase, "noise": noise, "injection": injection}
+BENCHES = {"frontend": frontend, "iq_phase": iq_phase, "noise": noise, "injection": injection,
+           "lo_plus_2mhz": lo_plus_2mhz}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
