@@ -1,0 +1,3 @@
+filler_placement $::env(SEQUENCER_FILL_CELLS)
+global_connect
+check_placement

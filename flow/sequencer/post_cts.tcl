@@ -1,0 +1,6 @@
+# repair with the built tree, the SDC read again for propagated clocks
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose
