@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LO_CORNERS := tt_4p22 tt_4p34 slow_cold_4p34 fs_cold_4p22 fs_cold_4p34 \
 	sf_cold_4p22 sf_cold_4p34 sf_hot_4p22 sf_hot_4p34
 
-.PHONY: all venv test check lnta cases layout lo-corners iq-phase-200 crossed-corners noise-impedance power-down-devices lo-states vg-sweep clean
+.PHONY: all venv test check lnta cases layout lo-corners iq-phase-200 crossed-corners noise-impedance power-down-devices lo-states vg-sweep sequencer-spice lo-plus-2mhz clean
 
 all: venv layout
 	signoff sim signoff/nonquad.toml frontend --corner tt
@@ -158,6 +158,22 @@ vg-sweep: venv
 		grep -E '^(frontend|noise) ' build/vg_sweep.log | sort; echo; \
 		grep -E '^row ' build/vg_sweep.log; \
 	} > runs/vg_sweep.txt; cat runs/vg_sweep.txt; exit $$status
+
+# the routed sequencer written as spice for the macro's netlist, from the flow's
+# final netlist, and simulated on transistors from the release of pd at three corners
+SEQUENCER_FLOW := build/signoff/sequencer_flow
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+sequencer-spice: venv
+	@mkdir -p runs
+	signoff sim signoff/nonquad.toml sequencer_flow -j 1 --out $(SEQUENCER_FLOW) > build/sequencer_flow.log 2>&1
+	$(PY) -m nonquad.gates $$(find $(SEQUENCER_FLOW) -name 6_final.v | head -n 1) $(STDCELLS) circuits/sequencer.spice
+	@status=0; signoff sim benches/sweeps/sequencer_spice.toml sequencer_spice --corner tt,slow_cold,fast_hot \
+		-j 3 --out build/signoff/sequencer_spice > build/sequencer_spice.log 2>&1 || status=$$?; \
+	{ echo "# routed sequencer on transistors, enables in ns after the release of pd, written by make sequencer-spice"; \
+		echo "# signoff sim exit status $$status"; \
+		grep -E '^sequencer_spice ' build/sequencer_spice.log | sort; \
+	} > runs/sequencer_spice.txt; cat runs/sequencer_spice.txt; exit $$status
 
 # the whole circuit with the tone at lo + 2 mhz, two baseband periods after settling,
 # about two hours a corner on one core; each corner's log is kept in build/ and

@@ -31,7 +31,7 @@ def absolute_includes(text, folder):
     for line in text.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
-            line = f".include {(Path(folder) / words[1]).resolve()}"
+            line = f".include {(Path(folder) / os.path.expandvars(words[1])).resolve()}"
         lines.append(line)
     return lines
 
