@@ -47,7 +47,8 @@ def conversion_gm(time, v_rf_p, v_rf_n, currents, f_rf, f_bb, begin, end):
 
     currents holds i_ip, i_in, i_qp, i_qn, each the current into a TIA input.
     For f_bb above zero the wanted sideband must carry more than the image,
-    otherwise I and Q are swapped and the fit is refused.
+    otherwise I and Q are swapped and the fit is refused. With the LO order
+    I+, Q+, I-, Q-, a tone above the LO turns I + jQ backwards (Q leads I).
     """
     time = np.asarray(time)
     missing = [name for name in CHANNELS if name not in currents]
@@ -72,8 +73,8 @@ def conversion_gm(time, v_rf_p, v_rf_n, currents, f_rf, f_bb, begin, end):
     if f_bb == 0:
         wanted, image = complex(np.mean(complex_bb)), 0.0
     else:
-        wanted = complex(np.mean(complex_bb * np.exp(-2j * np.pi * f_bb * grid)))
-        image = complex(np.mean(complex_bb * np.exp(2j * np.pi * f_bb * grid)))
+        wanted = complex(np.mean(complex_bb * np.exp(2j * np.pi * f_bb * grid)))
+        image = complex(np.mean(complex_bb * np.exp(-2j * np.pi * f_bb * grid)))
         if abs(image) >= abs(wanted):
             raise FitError("image sideband dominates: I and Q swapped")
     return abs(wanted) / amplitude, abs(image) / max(abs(wanted), 1e-30)
@@ -109,14 +110,15 @@ def phasor(time, wave, frequency, begin, end):
 def iq_balance(in_phase, quadrature):
     """Gain imbalance in dB (Q over I), phase error in degrees and image
     rejection in dB of a wanted tone above the LO, from the complex amplitudes
-    of the I and Q outputs. Above the LO, I + jQ turns forwards, so Q lags I
-    by 90 degrees; Q leading I means the channels are swapped, and is refused."""
+    of the I and Q outputs. With the LO order I+, Q+, I-, Q-, Q leads I by 90
+    degrees above the LO; Q lagging I means the channels are swapped, and is
+    refused."""
     if in_phase == 0 or quadrature == 0:
         raise FitError("no tone on I or on Q")
-    ratio = quadrature / (-1j * in_phase)
+    ratio = quadrature / (1j * in_phase)
     if ratio.real <= 0:
-        raise FitError("Q leads I: I and Q swapped")
-    wanted = abs(in_phase + 1j * quadrature)
-    image = abs(np.conj(in_phase) + 1j * np.conj(quadrature))
+        raise FitError("Q lags I: I and Q swapped")
+    wanted = abs(in_phase - 1j * quadrature)
+    image = abs(in_phase + 1j * quadrature)
     return (float(20 * np.log10(abs(ratio))), float(np.degrees(np.angle(ratio))),
             float(20 * np.log10(wanted / max(image, 1e-300))))

@@ -76,7 +76,7 @@ def test_phasor_refuses_a_garbled_wave():
 
 
 def test_balanced_quadrature_has_no_error_and_a_deep_image():
-    gain, phase, rejection = iq_balance(0.2 + 0.1j, -1j * (0.2 + 0.1j))
+    gain, phase, rejection = iq_balance(0.2 + 0.1j, 1j * (0.2 + 0.1j))
     assert gain == pytest.approx(0, abs=1e-9)
     assert phase == pytest.approx(0, abs=1e-9)
     assert rejection > 100
@@ -85,7 +85,7 @@ def test_balanced_quadrature_has_no_error_and_a_deep_image():
 @pytest.mark.parametrize("ratio, degrees", [(1.1, 2.0), (1 / 1.1, -2.0)])
 def test_imbalance_of_either_sign_and_its_image_rejection(ratio, degrees):
     in_phase = 0.3 * np.exp(0.7j)
-    quadrature = -1j * in_phase * ratio * np.exp(1j * np.radians(degrees))
+    quadrature = 1j * in_phase * ratio * np.exp(1j * np.radians(degrees))
     gain, phase, rejection = iq_balance(in_phase, quadrature)
     assert gain == pytest.approx(20 * np.log10(ratio), abs=1e-9)
     assert phase == pytest.approx(degrees, abs=1e-9)
@@ -94,8 +94,8 @@ def test_imbalance_of_either_sign_and_its_image_rejection(ratio, degrees):
     assert rejection == pytest.approx(10 * np.log10(expected), abs=1e-6)
 
 
-def test_q_leading_i_is_refused_as_swapped_channels():
+def test_q_lagging_i_is_refused_as_swapped_channels():
     with pytest.raises(FitError):
-        iq_balance(0.2 + 0.1j, 1j * (0.2 + 0.1j))
+        iq_balance(0.2 + 0.1j, -1j * (0.2 + 0.1j))
     with pytest.raises(FitError):
         iq_balance(0j, 0.1 + 0j)

@@ -85,7 +85,8 @@ def baseband(name, phase_deg, scale=1.0, f_rf=F_LO, swap_pn=False, swap_iq=False
     theta = 2 * np.pi * f_bb * time + np.radians(phase_deg)
     ripple = 0.3 * gc * amplitude * np.cos(2 * np.pi * 2 * F_LO * time)
     i_bb = scale * gc * amplitude * np.cos(theta) / 2
-    q_bb = scale * gc * amplitude * np.sin(theta) / 2
+    # with the order I+, Q+, I-, Q-, Q leads I for a tone above the LO
+    q_bb = -scale * gc * amplitude * np.sin(theta) / 2
     columns = {
         "v(rf_p)": 0.5 * amplitude * np.cos(2 * np.pi * f_rf * time),
         "v(rf_n)": -0.5 * amplitude * np.cos(2 * np.pi * f_rf * time),
