@@ -1,0 +1,13 @@
+* The cells of bench iq_phase
+* divider, extracted by Magic
+.subckt divider a b
+r1 a b 1k
+.ends divider
+* switch_quad, extracted by Magic
+.subckt switch_quad a b
+r1 a b 1k
+.ends switch_quad
+* lo_input
+.subckt lo_input a b
+r1 a b 1k
+.ends lo_input

@@ -1,0 +1,13 @@
+* The cells of bench noise
+* switch_quad, extracted by Magic
+.subckt switch_quad a b
+r1 a b 1k
+.ends switch_quad
+* lnta
+.subckt lnta a b
+r1 a b 1k
+.ends lnta
+* tia
+.subckt tia a b
+r1 a b 1k
+.ends tia

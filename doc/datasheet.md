@@ -1,0 +1,140 @@
+# Nonquad datasheet
+
+Nonquad is a direct-conversion receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13G2, delivered as a hard macro. A differential cascode LNTA drives a current-mode passive mixer of eight NMOS switches, and Tow-Thomas biquad TIAs turn the I and Q baseband currents into voltages. The switches are clocked by a divide-by-2 of two latches with clocked PMOS pull-ups, whose four outputs are one-hot, at 25% duty and in quadrature. A constant-gm bias on rppd sets the currents and tracks the TIA feedback resistors. A sequencer on the kit's standard cells, clocked at 26 MHz, brings the blocks up in order after the power-down pin is released.
+
+The macro (`nonquad_macro`) contains the analog top (`circuits/nonquad.spice`) and the sequencer (`rtl/sequencer.sv`). The four block enables `en_bias`, `en_tia`, `en_lnta` and `en_lo` are internal nets between the two and are not pins.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdda | supply | analog and LO supply |
+| vddd | supply | sequencer supply |
+| vss | ground | common ground |
+| rf_p, rf_n | input | RF input, 100 ohm differential, DC-blocked inside |
+| lo_p, lo_n | input | LO at twice the channel frequency, differential sine, AC-coupled inside |
+| vg | input | switch gate bias. The gates sit at vcm_bb plus half of vg, and the pin sees 11.2 kohm to twice vcm_bb (0.6 V at tt), so at 0.45 V about 13 uA flows out of the pin |
+| bb_ip, bb_in | output | I baseband, differential |
+| bb_qp, bb_qn | output | Q baseband, differential |
+| pd | input | power-down, active high, asserted asynchronously |
+| clk | input | 26 MHz sequencer clock |
+| ready | output | a timer that rises 10 clock cycles after en_lo, whatever the state of the analog blocks |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| vdda, vddd | 1.08 to 1.32 V at the pin. vdda may be fed through at most 1 nH and 0.3 ohm (bond wire and package) |
+| Temperature | -40 to 85 C |
+| RF source | 100 ohm differential, through a balun |
+| LO input | 4.22 to 4.34 GHz, 1.2 V peak-to-peak differential, through 50 ohm a side |
+| vg | 0.45 V from a low-impedance source |
+| clk | 26 MHz |
+| Baseband load | 0.1 to 5 pF to vss on each pin, at least 20 kohm differential |
+
+The sign-off simulates at the five corners below, which reach both ends of the supply and temperature ranges, except for the rows that the specification bounds at one corner. Process corners apply to the MOS devices, and res, cap and hbt to the kit's passives.
+
+| Corner | Process | vdd | Temperature | res, cap, hbt |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | -40 C | wcs |
+| slow_hot | ss | 1.08 V | 85 C | wcs |
+| fast_hot | ff | 1.32 V | 85 C | bcs |
+| fs_cold | fs | 1.08 V | -40 C | typical |
+
+## Power-up and power-down
+
+`pd` must be high while vddd comes up, because the sequencer's registers have no other reset. Asserting `pd` clears every register at once, so every enable and `ready` fall together and the analog blocks cut every current branch. The release of `pd` is synchronised to `clk`, and the sequencer then raises the enables in order, each a fixed number of cycles after the one before.
+
+| Output | Clock edge after the release | Time after the release |
+|---|---|---|
+| en_bias | 2 | 38 to 77 ns |
+| en_tia | 5 | 154 to 192 ns |
+| en_lnta | 18 | 654 to 692 ns |
+| en_lo | 32 | 1192 to 1231 ns |
+| ready | 42 | 1577 to 1615 ns |
+
+The slot counts are set in the RTL, and the Sequence section of Power-up sequencer gives the start-up that each slot covers. `ready` rises on time even when a block has not started, for example with no LO. The wake-up time, from the release of `pd` until the I/Q envelope of a tone at LO + 2 MHz is within 1 dB of settled, is a figure of the model and must be at most 2 us at every corner.
+
+## Supply current
+
+The frontend testbench runs the whole circuit on transistors, with the drawn divider and switch quad extracted and the other blocks from their schematics, and prints the current of each block's supply branch. The figures below are from its runs at vg = 0.45 V in the record of `make vg-sweep` (`runs/vg_sweep.txt`). Receive power is taken at the vdda pin.
+
+| Block | tt (mA) | slow_cold (mA) |
+|---|---|---|
+| bias | 0.333 | 0.202 |
+| LNTA | 6.18 | 3.22 |
+| lo_core (LO input, divider, drivers) | 10.37 | 6.61 |
+| TIA, I | 3.93 | 2.24 |
+| TIA, Q | 3.93 | 2.24 |
+| Total | 24.74 | 14.51 |
+| Receive power | 29.5 mW | 15.6 mW |
+
+The receive power must be at most 32 mW at tt. The clean-clone CI run on commit 1c970de read 29.5 mW at tt and 48.2 mW at fast_hot, where no limit applies. In power-down, with the LO still driven, the same run read 3.72 uA from vdda at fast_hot, against at most 10 uA there.
+
+## Results
+
+The results tables are generated from a sign-off run by `python -m nonquad.datasheet` into `doc/datasheet_results.md`, whose first line names the run folders that made it. They give every row of the specification at each corner, with its limit, its status and whether it comes from the model, the schematic or an extracted layout, and beside the rows the supply current of each block and the model's block figures at each corner.
+
+The plots are drawn by `python -m nonquad.plots RUN_FOLDER doc/figures`, from the same run folder and from the records under `runs/`. Each plot's title says whether it shows the model, the schematic or an extraction.
+
+| Plot | What it shows | Drawn from |
+|---|---|---|
+| `gain_corners.png` | conversion gain from the RF pins to the I output against baseband frequency, the model at each corner, with the whole circuit's gain at LO + 2 MHz as points | the model testbench of the run, and `runs/lo_plus_2mhz_*.txt` |
+| `noise_corners.png` | DSB noise figure at 2 MHz at each corner, with the noise factor split by source | the noise testbench of the run |
+| `iq_phase_samples.png` | histogram of the I/Q phase error of the row's mismatch samples, beside the mean and 3 sigma of the 200-sample runs | the iq_phase samples of the run, and `runs/iq_phase_200_*.txt` |
+| `lo_phases_tt.png` | divider outputs and switch gates at tt | the frontend testbench's record at tt |
+| `vg_sweep.png` | Gc and noise figure against vg at tt and slow_cold | `runs/vg_sweep.txt` |
+| `core_layout.png` | the drawn switch quad and divider | `klayout -zz -r doc/figures/core_layout.py` after `make layout` |
+
+Until a whole sign-off run holds the model testbench, `lo_phases_tt.png` is the one drawn from the clean-clone CI run on commit 1c970de, and the conversion gain, noise and I/Q plots are not drawn.
+
+![Conversion gain against baseband frequency](figures/gain_corners.png)
+
+![Noise figure by corner](figures/noise_corners.png)
+
+![I/Q phase error of the mismatch samples](figures/iq_phase_samples.png)
+
+![LO phases at tt](figures/lo_phases_tt.png)
+
+![Gc and noise figure against vg](figures/vg_sweep.png)
+
+![Drawn switch quad and divider](figures/core_layout.png)
+
+## Tank detuning
+
+The LNTA's LC load is tuned by a fixed capacitor. At tt the tank resonates at 2156 MHz, 16 MHz above the 2140 MHz LO of the testbenches, and it moves with the process and temperature corners. Seen from the switches, the LNTA is a Norton source whose current divides between its own output impedance and the switched network's RF input impedance, so a detuned tank both lowers the share that reaches the switches and rotates the RF node.
+
+| Corner | Tank resonance | LNTA output impedance at 2140 MHz | Gc, tone at the LO |
+|---|---|---|---|
+| tt | 2156 MHz | 739 + j53 ohm | 33.6 mS |
+| slow_cold | 2073 MHz | 591 - j378 ohm | 26.1 mS |
+| fast_hot | 2252 MHz | 451 + j308 ohm | |
+
+The output impedances are those of the LNTA block on its schematic at its Cc outputs. The tt figure is the frontend testbench's LNTA copy in `signoff sim` run `build/signoff/lead-fe-short`. The slow_cold and fast_hot figures and the resonance frequencies were read on the LNTA block in runs that left no record in the project, and the model figures table of the results replaces them with the model testbench's own at each refresh. The Gc figures are the whole circuit's in the clean-clone CI run on commit 1c970de, and slow_cold is the lowest corner.
+
+Gc falls by 2.2 dB from tt to slow_cold. The smaller and capacitive output impedance at slow_cold is one part of that fall, and the whole-circuit figure alone can't separate it from the other corner effects. The model's RF division at each corner does, and it bears directly on the conversion gain's minimum of 28 dB and its spread of at most 3 dB across the corners. The tank is neither centred at 2140 MHz nor trimmed, which is left for a later revision.
+
+## I/Q phase error
+
+The I/Q phase error is taken at the rising edges of the four switch gates, untrimmed, and the specification bounds it to 1.5 degrees at 3 sigma of 30 fixed-seed mismatch samples. The row is not met. In the clean-clone CI run on commit 1c970de, the 30 samples at tt read -2.81 to +2.86 degrees (schematic, with the drawn divider and switch quad extracted), which is the third recorded attempt. Longer runs of 200 samples (`make iq-phase-200`, same netlists) read wider, because the row's 30 seeds are a narrow draw.
+
+| Corner | Samples | Sigma | 3 sigma range |
+|---|---|---|---|
+| tt | 200 | 1.445 deg | -4.22 to +4.45 deg |
+| slow_cold | 200 | 2.087 deg | -6.40 to +6.12 deg |
+| fs_cold | 200 | 1.515 deg | -4.47 to +4.62 deg |
+
+Every sample was one-hot. At tt the variance is spread over lo_input and the four driver stages, 16 to 30% each, with the divider at 3%, so no single stage can be sized to meet the row, and 1.5 degrees needs about eight times less variance. At slow_cold 90 of the 200 seeds show dead time between the gates, up to 19 ps, in a testbench that reads before the gate bias has settled. The note on the I/Q phase variance by stage gives the split and its method.
+
+## Open items
+
+`signoff/pending` lists every row and part that is not met or not built yet, with its reason. Those that bear on the use of the macro are:
+
+| Item | State |
+|---|---|
+| I/Q phase error | missed at tt, and in the 200-sample runs at tt, slow_cold and fs_cold |
+| Conversion gain, gain spread, wake-up, model agreement, image rejection | figures of the model, open until its testbench prints them in a sign-off run |
+| LO release | CK and CKB are both low for 5.0 ns at tt, 8.2 ns at slow_cold and 5.5 ns at fs_cold after en_lo rises (`runs/lo_states.txt`) |
+| lo_core with no LO | CK and CKB sit 34 to 376 mV inside the rails and lo_core draws 1.8 to 10.6 mA (`runs/lo_states.txt`) |
+| Tank | neither centred nor trimmed |
