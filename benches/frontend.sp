@@ -56,8 +56,9 @@ xdut vdda 0 rf_p rf_n lo_p lo_n vg bb_ip bb_in bb_qp bb_qn en_bias en_tia en_lnt
 .probe i(xdut.xtia_q,6)
 
 * lnta copy on its own supply, for its norton equivalent at the cc outputs
-* Its outputs see their wire loads and 1 meg to the baseband common mode, so one ac
-* run reads the open-circuit voltage and a second, with the test current on, the impedance.
+* The first ac run reads the current into a short across its outputs, because the lnta
+* is not unilateral and the mixer is close to a short; the second opens the short and
+* reads the impedance with a test current, the rf source still in place.
 vdd_norton vdda_norton 0 {vdd}
 ren_norton vdda_norton en_norton 1k
 vnorton_rf norton_emf 0 dc 0 ac 1
@@ -71,6 +72,7 @@ rnorton_p norton_out_p vcm_norton 1meg
 rnorton_n norton_out_n vcm_norton 1meg
 cnorton_wire_p norton_out_p 0 30f
 cnorton_wire_n norton_out_n 0 30f
+rnorton_short norton_out_p norton_out_n 1m
 inorton_test norton_out_n norton_out_p dc 0 ac 0
 
 .control
@@ -120,11 +122,12 @@ wrdata frontend.txt v(rf_p) v(rf_n) vdda vcm vg i_vdda i_ip i_in i_qp i_qn
 
 * norton equivalent of the lnta copy at 2140 mhz
 ac lin 1 2.14g 2.14g
-let open_gain = (v(norton_out_p) - v(norton_out_n)) / (v(norton_rf_p) - v(norton_rf_n))
-let open_re = real(open_gain)
-let open_im = imag(open_gain)
-echo "open_gain_re = $&open_re" > norton.txt
-echo "open_gain_im = $&open_im" >> norton.txt
+let short_gm = (v(norton_out_p) - v(norton_out_n)) / 1m / (v(norton_rf_p) - v(norton_rf_n))
+let short_re = real(short_gm)
+let short_im = imag(short_gm)
+echo "short_gm_re = $&short_re" > norton.txt
+echo "short_gm_im = $&short_im" >> norton.txt
+alter rnorton_short = 1g
 alter @vnorton_rf[acmag] = 0
 alter @inorton_test[acmag] = 1
 ac lin 1 2.14g 2.14g

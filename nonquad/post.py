@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.frontend import converted_current, norton_current, rf_division
 from nonquad.baseband import (CHANNELS, conversion_gm, iq_balance, mean_power, phasor,
                               window_disagreement)
 from nonquad.edges import PHASES, dead_time_overlap, iq_error_deg, on_time, onehot_errors
@@ -30,7 +31,7 @@ POWER_AGREEMENT = 0.01
 
 SUPPLIES = ("i_bias", "i_lnta", "i_lo", "i_tia_i", "i_tia_q")
 MIXER_RF = ("v_mix_p", "v_mix_n", "i_mix_p", "i_mix_n")
-NORTON = ("open_gain_re", "open_gain_im", "zout_re_ohm", "zout_im_ohm")
+NORTON = ("short_gm_re", "short_gm_im", "zout_re_ohm", "zout_im_ohm")
 DIVIDER = tuple(f"div_{name}" for name in PHASES)
 GATES = tuple(f"gate_{name}" for name in PHASES)
 CHAIN = tuple(f"{stage}_{name}" for stage in ("s1", "s2", "s3", "out") for name in PHASES)
@@ -41,6 +42,10 @@ TONE_WINDOWS = ((300e-9, 800e-9), (800e-9, 1300e-9))
 
 # switch turn-on above the baseband common mode, for dead time and overlap
 SWITCH_THRESHOLD = 0.45
+
+# iq_phase: settled gate bias, each gate's mean at vg and vg steady over the window
+GATE_BIAS_GAP = 1e-3
+GATE_BIAS_DRIFT = 0.5e-3
 
 # noise bench: TIA outputs against vcm_bb, held-on gate against its on level
 OUTPUT_GAP = 0.010
@@ -121,44 +126,37 @@ def frontend():
                          f"{100 * power_gap:.2f}%, so the circuit has not settled")
 
 
-
-def norton_gm(open_gain, z_out):
-    return open_gain / z_out
-
-
-def network_current(gm, z_out, z_rf):
-    return gm * z_out / (z_out + z_rf)
-
 def model_gc(time, columns, gc, begin, end):
     """The model's Gc from the block analyses of the same run, and its error
     against the whole circuit's gc.
 
-    The LNTA copy's Norton equivalent comes from its two AC runs; the switched
-    network's RF impedance and its conversion into the TIAs are read at
-    lo_core's terminals in the running circuit. The model's share of the
-    LNTA's current that enters the network then gives Gc.
+    The LNTA copy gives its pin Gm into a short and its output impedance from
+    two AC runs. The switched network's RF impedance and its conversion into
+    the TIAs are read at lo_core's terminals in the running circuit. Currents
+    are differences (i_p - i_n), as in the model.
     """
     values = read_scalars(run_folder() / "norton.txt")
     missing = [name for name in NORTON if name not in values]
     if missing:
         raise SystemExit(f"norton.txt has no {', '.join(missing)}")
-    open_gain = complex(values["open_gain_re"], values["open_gain_im"])
+    loop_gm = complex(values["short_gm_re"], values["short_gm_im"])
     z_out = complex(values["zout_re_ohm"], values["zout_im_ohm"])
 
     pins = phasor(time, columns["v(rf_p)"] - columns["v(rf_n)"], F_LO, begin, end)
     v_rf = phasor(time, columns["v_mix_p"] - columns["v_mix_n"], F_LO, begin, end)
-    i_rf = phasor(time, (columns["i_mix_p"] - columns["i_mix_n"]) / 2, F_LO, begin, end)
-    z_rf = v_rf / i_rf
+    i_rf = phasor(time, columns["i_mix_p"] - columns["i_mix_n"], F_LO, begin, end)
+    z_rf = 2 * v_rf / i_rf
     conversion = gc * abs(pins) / abs(i_rf)
 
-    gm_pin = norton_gm(open_gain, z_out)
-    i_rf_model = network_current(gm_pin, z_out, z_rf)
-    gc_model = conversion * abs(i_rf_model)
+    gm_pin = 2 * loop_gm
+    i_rf_model = norton_current(gm_pin, 1.0) * rf_division(z_out, z_rf)
+    gc_model = abs(converted_current(i_rf_model, conversion))
     return {"norton_gm_ms": 1e3 * abs(gm_pin), "zout_re_ohm": z_out.real,
             "zout_im_ohm": z_out.imag, "z_rf_re_ohm": z_rf.real, "z_rf_im_ohm": z_rf.imag,
-            "network_share": abs(i_rf_model) / abs(gm_pin),
+            "rf_division": abs(rf_division(z_out, z_rf)),
             "conversion": conversion, "gc_model_ms": 1e3 * gc_model,
             "gc_model_error_db": 20 * math.log10(gc_model / gc)}
+
 
 def lo_plus_2mhz():
     """Conversion gain from the RF pins to the differential I output, and the
@@ -233,8 +231,20 @@ def iq_phase():
         show(f"on_time_{name}_pct", 100 * on_time(time, gates[name], threshold, start) / period)
     show("lo_core_ma", 1e3 * float(np.mean(columns["i_lo"][late])))
     show("vdda_min_v", float(np.min(columns["vdda"][late])))
+
+    # the gate bias reaches a gate through its bias resistor only, so a settled
+    # gate's mean sits at vg
+    end, half = time[-1], time[-1] - 8 * period
+    bias = level(time, columns, "vg", start, end)
+    bias_gap = max(abs(level(time, columns, f"gate_{name}", start, end) - bias) for name in PHASES)
+    bias_drift = level(time, columns, "vg", half, end) - level(time, columns, "vg", start, half)
+    show("gate_bias_gap_mv", 1e3 * bias_gap)
+    show("gate_bias_drift_mv", 1e3 * bias_drift)
     if abs(sum(shares) - error) > 1e-6:
         raise SystemExit(f"stage shares add up to {sum(shares):.6f} deg, the gates read {error:.6f}")
+    if bias_gap > GATE_BIAS_GAP or abs(bias_drift) > GATE_BIAS_DRIFT:
+        raise SystemExit(f"gate bias not settled: a gate's mean sits {1e3 * bias_gap:.2f} mV from vg, "
+                         f"and vg moves {1e3 * bias_drift:.2f} mV over the window")
 
 
 def noise():

@@ -30,3 +30,14 @@ The three files below are written by hand rather than by `make_cases.py`.
 | `leak_netlist.spice` | a two-level netlist with kit MOS devices, passives and a continuation line, for the power-down device list |
 | `leak_unknown.spice` | a top that calls a subcircuit defined nowhere |
 | `leak_show.txt` | ngspice's `show` output for two devices, one led by its channel current and one by its gate current |
+
+The model's cases below are written by hand as well.
+
+| File | What it holds |
+|---|---|
+| `model_sequencer.sv` | the sequencer's slot lines, `localparam int NAME = N;` with trailing comments, for slots of 2, 3, 13, 14 and 10 |
+| `model_sequencer_missing.sv`, `model_sequencer_garbled.sv` | the same without LNTA_CYCLES, and with BIAS_CYCLES written as a word |
+| `model_lnta.txt` | the LNTA bench's record at 2138, 2140 and 2142 MHz (pin Gm and output impedance, tt) |
+| `model_lnta_short.txt`, `model_lnta_garbled.txt` | the same without the 2142 MHz point, and with a field that is not a number |
+| `model_figures.log` | three figures of the TIA bench among ngspice's own lines |
+| `model_figures_missing.log`, `model_figures_garbled.log` | the same without the transimpedance, and with it mistyped |
