@@ -186,5 +186,17 @@ build/lo_plus_2mhz_%.log: benches/lo_plus_2mhz.sp benches/sweeps/lo_plus_2mhz.to
 		--out build/signoff/lo2_$* > $@.part 2>&1 || status=$$?; \
 	echo "# signoff sim exit status $$status" >> $@.part; mv $@.part $@
 
+lo-plus-2mhz: venv $(foreach corner,$(LO2_CORNERS),build/lo_plus_2mhz_$(corner).log)
+	@mkdir -p runs
+	@status=0; for corner in $(LO2_CORNERS); do \
+		signoff sim signoff/nonquad.toml model --corner $$corner -j 1 \
+			--out build/signoff/lo2_model_$$corner > build/lo2_model_$$corner.log 2>&1 || status=1; \
+		$(PY) -m model.compare $$corner build/lo_plus_2mhz_$$corner.log build/lo2_model_$$corner.log \
+			> runs/lo_plus_2mhz_$$corner.txt || status=1; \
+		grep "^# signoff sim exit status" build/lo_plus_2mhz_$$corner.log >> runs/lo_plus_2mhz_$$corner.txt; \
+		cat runs/lo_plus_2mhz_$$corner.txt; \
+		grep -q ' no (' runs/lo_plus_2mhz_$$corner.txt && status=1; \
+	done; exit $$status
+
 clean:
 	rm -rf build

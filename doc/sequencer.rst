@@ -50,31 +50,31 @@ Each slot covers the worst-corner start-up of the block that was enabled at its 
      - 76.9
      - release synchroniser
    * - en_tia
-     - 5
+     - 7
      - ``BIAS_CYCLES``
-     - 3
-     - 115.4
-     - constant-gm bias, 43 ns worst (slow_hot)
+     - 5
+     - 192.3
+     - constant-gm bias with its vcm_bb load, 144 ns worst (slow_hot)
    * - en_lnta
-     - 18
+     - 17
      - ``TIA_CYCLES``
-     - 13
-     - 500.0
-     - TIA, 406 ns worst (slow_cold)
-   * - en_lo
-     - 32
-     - ``LNTA_CYCLES``
-     - 14
-     - 538.5
-     - LNTA gate bias and DC blocks, about 420 ns
-   * - ready
-     - 42
-     - ``READY_CYCLES``
      - 10
      - 384.6
-     - switch gate bias behind Rb and Cg, 35 to 60 ns time constant at slow_cold (about 300 ns to 1%), and the divider's start of a few ns
+     - TIA, 280 ns worst (slow_cold), and the LNTA's DC blocks, which charge from en_bias and take 483 ns (slow_cold)
+   * - en_lo
+     - 19
+     - ``LNTA_CYCLES``
+     - 2
+     - 76.9
+     - LNTA cascodes, 42 ns worst (slow_cold)
+   * - ready
+     - 27
+     - ``READY_CYCLES``
+     - 8
+     - 307.7
+     - switch gate bias behind Rb and Cg, 145 ns worst (slow_hot), the divider's start, and the baseband envelope, 137 ns worst (slow_hot)
 
-The first counted edge comes 0 to 38.5 ns after the release, so ``en_lo`` rises 1192 to 1231 ns and ``ready`` 1577 to 1615 ns after the release, plus a clock-to-output delay of under 1 ns.
+The start-up figures are the model bench's block benches at the five corners (schematic with the drawn divider and switch quad extracted, ``signoff sim signoff/nonquad.toml model``). The first counted edge comes 0 to 38.5 ns after the release, so ``en_lo`` rises 692 to 731 ns and ``ready`` 1000 to 1038 ns after the release, plus a clock-to-output delay of under 1 ns.
 
 ``ready`` is a timer. It observes none of the analog blocks, so it rises on time even when a block has not started (with no LO, for example).
 

@@ -285,8 +285,17 @@ def evaluate(folder, vdd, cpu):
     if parts["fit_error"] > FIT_ERROR:
         raise BenchError(f"the transimpedance fits only within {100 * parts['fit_error']:.1f}%")
 
+    # i/q balance without mismatch, from this corner's gate edges and network
+    from model.image_rejection import gate_error_deg, sample_image_rejection
+    edges = gate_error_deg(folder / "network")
+    iq_gain, iq_phase, rejection = sample_image_rejection(network, tia, edges)
+
     show("gain_db", gain)
     show("wake_up_us", wake * 1e6)
+    show("iq_gain_imbalance_db", iq_gain)
+    show("iq_phase_error_deg", iq_phase)
+    show("image_rejection_db", rejection)
+    show("gate_error_deg", edges)
     show("gc_ms", abs(gc) * 1e3)
     show("gain_20mhz_db", gain_wide)
     show("gc_times_zt_2mhz_db", 20 * np.log10(abs(gc) * abs(at(tia, "zt_i", F_BASEBAND))))

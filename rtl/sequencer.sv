@@ -10,10 +10,10 @@ module sequencer (
 
     // slots at 26 MHz, 38.46 ns a cycle
     localparam int SYNC_STAGES = 2;  // release of pd, against metastability
-    localparam int BIAS_CYCLES = 3;  // constant-gm bias, 43 ns worst at slow_hot
-    localparam int TIA_CYCLES = 13;  // tia, 406 ns worst at slow_cold
-    localparam int LNTA_CYCLES = 14;  // lnta gate bias and dc blocks, about 420 ns
-    localparam int READY_CYCLES = 10;  // switch gate bias to 1%, about 300 ns at slow_cold
+    localparam int BIAS_CYCLES = 5;  // constant-gm bias, 144 ns worst at slow_hot
+    localparam int TIA_CYCLES = 10;  // tia 280 ns, lnta dc blocks 483 ns after en_bias, slow_cold
+    localparam int LNTA_CYCLES = 2;  // lnta cascodes, 42 ns worst at slow_cold
+    localparam int READY_CYCLES = 8;  // gate bias 145 ns, baseband envelope 137 ns, slow_hot
 
     // count since en_bias at which each later output rises
     localparam int COUNT_BITS = $clog2(BIAS_CYCLES + TIA_CYCLES + LNTA_CYCLES + READY_CYCLES + 1);

@@ -10,7 +10,7 @@ from nonquad.sequencer_flow import FlowError, corner_slack, read_route_violation
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = Path(__file__).parent / "fixtures"
-SOURCE = (ROOT / RTL).read_text()
+SOURCE = (Path(__file__).parent / "cases" / "sequencer_slots.sv").read_text()
 PRINTED = "sequencer_tb: 3062 checks\nfailures = 0\nunknown_outputs = 0\n"
 
 

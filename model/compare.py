@@ -1,0 +1,77 @@
+"""The model against the whole circuit on transistors with the tone at
+LO + 2 MHz, at one corner, as a record for runs/.
+
+python -m model.compare CORNER TRANSISTOR_LOG MODEL_LOG
+
+Each log is the output of a signoff sim run, whose figure lines read
+'BENCH CORNER: name=value, ...'.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+# figure of the whole circuit, figure of the model, and the largest gap that is
+# written down as agreement
+COMPARED = (
+    ("gain_db", "gain_db", 1.0),
+    ("iq_gain_imbalance_db", "iq_gain_imbalance_db", 0.1),
+    ("iq_phase_error_deg", "iq_phase_error_deg", 0.1),
+)
+
+
+class CompareError(ValueError):
+    pass
+
+
+def figures(text, bench, corner):
+    """The figures that a signoff sim log printed for bench at corner."""
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    if len(lines) != 1:
+        raise CompareError(f"{len(lines)} figure lines of {bench} at {corner}, not one")
+    values = {}
+    for item in lines[0].split(": ", 1)[1].split(", "):
+        name, _, value = item.partition("=")
+        if not re.fullmatch(r"\w+", name):
+            raise CompareError(f"unreadable figure {item!r}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise CompareError(f"{name} is not a number: {value!r}") from None
+    return values
+
+
+def compare(transistor, model):
+    """Rows of (name, transistor, model, model minus transistor, agrees)."""
+    rows = []
+    for circuit_name, model_name, bound in COMPARED:
+        if circuit_name not in transistor:
+            raise CompareError(f"the whole circuit printed no {circuit_name}")
+        if model_name not in model:
+            raise CompareError(f"the model printed no {model_name}")
+        gap = model[model_name] - transistor[circuit_name]
+        rows.append((circuit_name, transistor[circuit_name], model[model_name], gap, abs(gap) <= bound))
+    return rows
+
+
+def record(corner, transistor_log, model_log):
+    transistor = figures(Path(transistor_log).read_text(), "lo_plus_2mhz", corner)
+    model = figures(Path(model_log).read_text(), "model", corner)
+    lines = [f"# whole circuit (schematic with the drawn divider and switch quad extracted) against the "
+             f"model at {corner}, tone at LO + 2 MHz, written by make lo-plus-2mhz",
+             f"# {'figure':<22} {'transistors':>12} {'model':>10} {'model - tr.':>12}  within"]
+    for name, circuit, modelled, gap, agrees in compare(transistor, model):
+        bound = dict((row[0], row[2]) for row in COMPARED)[name]
+        lines.append(f"lo_plus_2mhz {corner}: {name:<22} {circuit:>12.4f} {modelled:>10.4f} {gap:>+12.4f}  "
+                     f"{'yes' if agrees else 'no'} ({bound:g})")
+    lines.append(f"# whole circuit: " + ", ".join(f"{k}={v:g}" for k, v in transistor.items()))
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: python -m model.compare CORNER TRANSISTOR_LOG MODEL_LOG")
+    try:
+        sys.stdout.write(record(*sys.argv[1:]))
+    except (CompareError, OSError) as error:
+        raise SystemExit(str(error)) from None

@@ -49,10 +49,10 @@ The sign-off simulates at the five corners below, which reach both ends of the s
 | Output | Clock edge after the release | Time after the release |
 |---|---|---|
 | en_bias | 2 | 38 to 77 ns |
-| en_tia | 5 | 154 to 192 ns |
-| en_lnta | 18 | 654 to 692 ns |
-| en_lo | 32 | 1192 to 1231 ns |
-| ready | 42 | 1577 to 1615 ns |
+| en_tia | 7 | 231 to 269 ns |
+| en_lnta | 17 | 615 to 654 ns |
+| en_lo | 19 | 692 to 731 ns |
+| ready | 27 | 1000 to 1038 ns |
 
 The slot counts are set in the RTL, and the Sequence section of Power-up sequencer gives the start-up that each slot covers. `ready` rises on time even when a block has not started, for example with no LO. The wake-up time, from the release of `pd` until the I/Q envelope of a tone at LO + 2 MHz is within 1 dB of settled, is a figure of the model and must be at most 2 us at every corner.
 
