@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design, and the first landing once after it (cases L1 to L4). Each row below is a failing case that a reviewer showed, its severity, what was done about it, and the test or run that covers it. A case whose cover is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed twice before design, the first landing once after it (cases L1 to L4), and the second landing, with the drawn core, once more (cases S1 to S6). Each row below is a failing case that a reviewer showed, its severity, what was done about it, and the test or run that covers it. A case whose cover is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,39 @@ The plan was reviewed twice before design, and the first landing once after it (
      - medium
      - None yet (pending, in the row of the 200-seed runs). The window is met without mismatch at every corner in the whole circuit; mismatch moves the worst hand-over by a few ps with the same driver mismatch as the I/Q error (case L2), and at slow_cold the 7.9 ps of overlap that the whole circuit has is less than that spread. The bench reads before the gate bias has settled, so the whole circuit's count may differ; it has not been run with mismatch.
      - ``make iq-phase-200`` (``runs/iq_phase_200_tt.txt`` and the sample folders it leaves under ``build/``), the note on the I/Q phase variance by stage.
+
+   * - S1
+     - The I/Q spread was put down to gate area, but the kit draws one length deviation of 2 nm sigma for each device instance whatever its width or fingers. At tt one length sigma on the second driver stage's PMOS moves the error by -0.42 deg, on the last stage's PMOS by -0.27, and one threshold sigma on the first stage's NMOS by -0.24; over the four phases these give 1.12 of the 1.445 deg sigma.
+     - high
+     - None yet. The rebuild of lo_input and lo_driver with edges decided by strong devices, fingers written as the extraction sees them, and both blocks drawn is the next work; the row stays in ``signoff/pending``.
+     - ``iq_phase`` on its 30 seeds, ``make iq-phase-200`` (``runs/iq_phase_200_*.txt``).
+   * - S2
+     - The LO chain has no margin at slow_cold: a variant with edges about 3% slower lost every gate pulse there, and 90 of 200 mismatch seeds showed gate dead time.
+     - high
+     - None yet, carried by the same rebuild; the overlap is to be bounded by the noise figure and by no dead time under mismatch rather than by a fixed number of picoseconds.
+     - ``make iq-phase-200`` at slow_cold, ``make lo-corners``.
+   * - S4
+     - The LNTA tank resonates at 2156 MHz at tt, about 2073 MHz at slow_cold and 2252 MHz at fast_hot, so at 2140 MHz its output impedance is reactive away from tt, and the reactive RF node rotates the up-converted baseband current into the other channel (37 to 42% of a current injected into the I TIA inputs leaves by Q at the slow corners). The ``lnta`` bench ends the LNTA in 25 ohm and cannot show it.
+     - high
+     - The model takes the LNTA's complex pin Gm and output impedance (``benches/model/lnta.sp``) and the switched network's RF impedance, complex conversion and baseband impedance with its cross term (``benches/model/network.sp``, a running lo_core driven by the LNTA) from block benches at each corner, and carries the rotation into Gc and the I/Q balance. With the 30 fF wire loads of the analog top the output impedance reads 739-j58 ohm at tt, 504-j407 at slow_cold and 508+j279 at fast_hot. Centring or trimming the tank is left for later, which the datasheet states.
+     - Bench ``model`` at every corner, ``frontend`` (``gc_model_error_db``), ``make lo-plus-2mhz`` (``runs/lo_plus_2mhz_tt.txt``, ``runs/lo_plus_2mhz_slow_cold.txt``), ``tests/test_model_frontend.py``.
+   * - S5
+     - The planned model had no bench for the LNTA's output impedance, the network's RF impedance or the start-up of the LNTA gate bias and of the LO chain with its gate bias, and its gain relation, Gc times the TIA's transimpedance at f, holds only where the TIA's input impedance is small against the network's baseband impedance.
+     - high
+     - Block benches for each input (``benches/model/``: LNTA, network, TIA, start-up, gate bias recovery), and at LO + f the converted current divided between the network's baseband impedance, with its cross term between I and Q, and each TIA's input impedance, times that TIA's transimpedance (``model.frontend``).
+     - Known-answer tests of each relation (``tests/test_model_*.py``), ``gc_model_error_db`` at every corner, bench ``model``.
+   * - D11
+     - The frontend's model Gc first took the LNTA copy's Norton current as its open-circuit voltage over its output impedance, and read 1.13 dB above the whole circuit at fast_hot (43.1 against 37.8 mS), because the LNTA is not unilateral: with its outputs open its input sees a different load, so the pin voltage of that run is not the pin voltage of the loaded circuit.
+     - medium
+     - The copy's pin Gm is read into a short across its outputs (a 1 milliohm resistor, opened by ``alter`` for the impedance run), because the mixer's RF impedance of 44 to 150 ohm is close to a short against the tank. On a 45 ns run at fast_hot the error moved from +1.1 to -0.04 dB.
+     - Bench ``frontend`` (``gc_model_error_db`` at every corner).
+   * - D12
+     - The baseband fit took Q lagging I for a tone above the LO, and its known-answer case was written the same way, but with the LO order I+, Q+, I-, Q- a tone above the LO gives I + jQ turning backwards, with Q leading I. The fit at the LO frequency, which every bench used, does not depend on it, so no figure moved; a fit above the LO would have refused the circuit as I and Q swapped.
+     - medium
+     - ``conversion_gm`` and ``iq_balance`` take Q leading I above the LO, the model uses the same sign, and the case records were regenerated.
+     - ``tests/test_baseband.py``, ``tests/test_model_frontend.py``, ``make lo-plus-2mhz``.
+   * - D13
+     - The sequencer's first slots took the bias start-up of the ``bias_startup`` bench (27 to 43 ns with 50 fF on vcm_bb). With its real load the bias settles in 59 to 144 ns (144 ns at slow_hot), longer than the 3-cycle slot; the LNTA slot of 14 cycles covered the DC blocks, which charge from en_bias and were up long before.
+     - medium
+     - The slots come from the model bench's start-up figures at the five corners: 5 cycles for the bias, 10 for the TIA and the LNTA's DC blocks (483 ns after en_bias at slow_cold), 2 for the LNTA's cascodes (42 ns worst), and ``ready`` 8 cycles after en_lo. en_lo now rises 692 to 731 ns after the release of pd instead of 1192 to 1231 ns.
+     - Bench ``model`` (``wake_up_us`` and every start-up at each corner), bench ``sequencer``, ``make sequencer-spice``.

@@ -230,14 +230,19 @@ def baseband_response(table, network, magnitude, frequencies):
     return np.array(response)
 
 
-def main():
+def environment():
+    """Run folder, header, netlist and supply that the sign-off tool gives a command."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     vdd = os.environ.get("SIGNOFF_VDD")
     if not folder or not header or not netlist or not vdd:
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_VDD is not set")
-    folder, vdd = Path(folder), float(vdd)
+    return Path(folder), header, netlist, float(vdd)
+
+
+def main():
+    folder, header, netlist, vdd = environment()
     wakeup.sequencer_slots(SEQUENCER)
 
     cpu = {}

@@ -12,11 +12,10 @@ at the TIA outputs and the image rejection (model.frontend).
 
 import cmath
 import math
-import os
-from pathlib import Path
 
 from model import frontend
-from model.bench import F_BASEBAND, BenchError, at, network_figures, run_deck, show, tia_figures
+from model.bench import (F_BASEBAND, BenchError, at, environment, network_figures, run_deck, show,
+                         tia_figures)
 from model.frontend import ModelError
 from model.readings import ReadingError, read_figures, read_table
 from nonquad.edges import EdgeError, PHASES, iq_error_deg
@@ -46,15 +45,9 @@ def sample_image_rejection(network, tia, phase_error_deg, frequency=F_BASEBAND):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not header or not netlist or not vdd:
-        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_VDD is not set")
-    folder = Path(folder)
+    folder, header, netlist, vdd = environment()
     cpu = {name: run_deck(name, folder, header, netlist) for name in ("network", "tia")}
-    network = network_figures(folder / "network", float(vdd))
+    network = network_figures(folder / "network", vdd)
     tia = tia_figures(folder / "tia", (folder / "tia" / "run.log").read_text())
     error = gate_error_deg(folder / "network")
     gain, phase, rejection = sample_image_rejection(network, tia, error)

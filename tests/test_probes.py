@@ -15,6 +15,14 @@ def probed(tmp_path, name="deck.sp"):
     return deck, copy
 
 
+def branch_currents(folder, deck):
+    (folder / "run.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True).stdout
+    return {line.split("=")[0].strip(): float(line.split("=")[1])
+            for line in output.splitlines() if "#branch =" in line}
+
+
 def test_each_probe_is_a_zero_volt_source_in_series_with_its_terminal(tmp_path):
     deck, copy = probed(tmp_path)
     assert "\n.probe" not in deck
@@ -28,20 +36,12 @@ def test_each_probe_is_a_zero_volt_source_in_series_with_its_terminal(tmp_path):
 def test_probed_deck_reads_the_terminal_currents(tmp_path):
     deck, _ = probed(tmp_path)
     deck = deck.replace("\nop\n", "\nop\nprint v.xdut.vprobe_xfirst_2#branch v.xdut.vprobe_xsecond_1#branch\n")
-    (tmp_path / "run.sp").write_text(deck)
-    output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True).stdout
-    values = {line.split("=")[0].strip(): float(line.split("=")[1])
-              for line in output.splitlines() if "#branch =" in line}
+    values = branch_currents(tmp_path, deck)
     # no dc path beyond the pair of resistors, so both read zero; the signs are
     # checked with a load below
     assert values == {"v.xdut.vprobe_xfirst_2#branch": 0.0, "v.xdut.vprobe_xsecond_1#branch": 0.0}
     loaded = deck.replace("vdd vdd 0 1.2", "vdd vdd 0 1.2\nrload out 0 1k")
-    (tmp_path / "run.sp").write_text(loaded)
-    output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True).stdout
-    values = {line.split("=")[0].strip(): float(line.split("=")[1])
-              for line in output.splitlines() if "#branch =" in line}
+    values = branch_currents(tmp_path, loaded)
     # 1.2 V over three 1 kohm: out of xfirst's second terminal, into xsecond's first
     assert values["v.xdut.vprobe_xfirst_2#branch"] == pytest.approx(-0.4e-3, rel=1e-6)
     assert values["v.xdut.vprobe_xsecond_1#branch"] == pytest.approx(0.4e-3, rel=1e-6)

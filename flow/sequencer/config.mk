@@ -23,8 +23,10 @@ export PLACE_DENSITY = 0.6
 export PDN_TCL = $(SEQUENCER_FLOW)/pdn.tcl
 
 # clock tree, within Liberty's fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# CTS_ARGS replaces the stock arguments, to leave out the dummy loads that balance
+# the tree, because a dummy's open output has no net and no parasitics to time.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+	-distance_between_buffers 100 -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SEQUENCER_FLOW)/post_cts.tcl
 

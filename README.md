@@ -1,6 +1,8 @@
 # Nonquad
 
-Nonquad is the receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13G2, delivered as a hard macro. A differential cascode LNTA drives a current-mode passive mixer of eight NMOS switches, and Tow-Thomas biquad TIAs turn the I and Q baseband currents into voltages. The switches are clocked by a divide-by-2 of two cross-coupled latches with clocked PMOS pull-ups, whose four outputs come out one-hot, at 25% duty and in quadrature, with no AND gates and no re-clocking. A constant-gm bias on rppd sets the currents and tracks the TIA feedback resistors.
+Nonquad is the receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13G2, delivered as a hard macro. A differential cascode LNTA drives a current-mode passive mixer of eight NMOS switches, and Tow-Thomas biquad TIAs turn the I and Q baseband currents into voltages. The switches are clocked by a divide-by-2 of two cross-coupled latches with clocked PMOS pull-ups, whose four outputs come out one-hot, at 25% duty and in quadrature, with no AND gates and no re-clocking. A constant-gm bias on rppd sets the currents and tracks the TIA feedback resistors. A sequencer on the kit's standard cells, clocked at 26 MHz, brings the blocks up in order after the power-down pin is released.
+
+The datasheet (`doc/datasheet.md`) is the reference for the macro's pins, operating conditions, power and results by corner, and the model is described in `doc/model.rst`.
 
 ## Block diagram
 
@@ -11,8 +13,10 @@ Nonquad is the receive front end for WCDMA band I (2110 to 2170 MHz) on IHP SG13
  lo_p, lo_n ──> lo_input ─> divider ─> lo_driver ─(Cg, Rb to gate_bias <── vg)
                  (CK, CKB)  (I+ Q+ I- Q-)
  bias (constant-gm, start-up) ──> lnta, tia, vcm_bb, gate_bias (Rb returns)
- en_bias, en_tia, en_lnta, en_lo: enables, active high
+ sequencer (pd, clk) ──> en_bias, en_tia, en_lnta, en_lo, then ready after a fixed count
 ```
+
+The macro (`circuits/nonquad_macro.spice`) holds the analog top (`circuits/nonquad.spice`) and the routed sequencer (`rtl/sequencer.sv`, written as SPICE on the kit's cells in `circuits/sequencer.spice`). The four enables are internal nets between the two. Every analog testbench instantiates the analog top and drives the enables itself, so that a block is brought up on the bench's own schedule.
 
 `lo_core` holds lo_input, divider, lo_driver and switch_quad, with the input buffer's self-biased stage behind a supply switch. The switch gates are biased through Rb at vcm_bb plus half of the vg pin (`gate_bias`, fed by the bias block), so the switches turn on at the same point of the gate swing at both ends of the temperature range. The coils are lumped models with a Q of 10 at 2140 MHz.
 
@@ -76,9 +80,12 @@ The divider outputs and switch gates at tt above come from the frontend bench's 
 | lo_p, lo_n | input | 4.22 to 4.34 GHz differential sine, 1.2 V peak-to-peak, AC-coupled inside |
 | vg | input | switch gate bias: the gates sit at vcm_bb plus half of vg; the pin sees 11.2 kohm to twice vcm_bb (0.6 V at tt), so at the default 0.45 V it delivers about 13 uA |
 | bb_ip, bb_in, bb_qp, bb_qn | output | I and Q baseband, for a load of 0.1 to 5 pF to vss on each pin and at least 20 kohm differential |
-| en_bias, en_tia, en_lnta, en_lo | input | block enables, active high, until the sequencer drives them |
+| vddd | supply | sequencer supply, 1.08 to 1.32 V |
+| pd | input | power-down, active high, asserted asynchronously; high while vddd comes up |
+| clk | input | 26 MHz sequencer clock |
+| ready | output | a timer that rises 8 clock cycles after en_lo, whatever the analog blocks do |
 
-The macro's pins pd, clk, ready and vddd come with the sequencer, which is not built yet.
+The enables en_bias, en_tia, en_lnta and en_lo are internal nets of the macro, driven by the sequencer, and are pins of the analog top only (`doc/sequencer.rst` has the sequence).
 
 ## Drawn core
 
@@ -111,7 +118,7 @@ Two commands set up and run everything on a fresh machine, from the project root
 
 | Command | What it does |
 |---|---|
-| `make` | builds the Python environment under `build/` and runs the whole front end at typical, printing Gc, the one-hot count and the power |
+| `make` | builds the Python environment under `build/`, draws the core and runs the whole front end at typical, printing Gc, the one-hot count, the power and the model's Gc against the circuit's; it exits 0 when every row of that bench is met |
 | `make check` | builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `make check` draws the core first (`make layout`), because `signoff/core.toml` and the rows of `signoff/nonquad.toml` read the GDS. Sweeps too long for CI are make targets whose records are committed under `runs/`, failures too:
@@ -120,26 +127,31 @@ Two commands set up and run everything on a fresh machine, from the project root
 |---|---|---|
 | `make lo-corners` | `runs/lo_corners.txt` | lo_core at 4.22 and 4.34 GHz at tt, slow_cold, fs_cold and sf (1.08 V, -40 and 85 C); fails unless every corner is one-hot |
 | `make crossed-corners` | `runs/crossed_corners.txt` | each block's shortest bench at sf at 1.08 V at both temperatures, ff at 1.08 V and 85 C, ss at 1.32 V and -40 C, tt with wcs and with bcs passives, ss with bcs passives at both temperatures, and ff with wcs passives, judged against the locked rows |
-| `make vg-sweep` | `runs/vg_sweep.txt` | Gc, power, gate dead time, overlap and on-time, and the noise figure, against vg from 0.25 to 0.65 V at tt and slow_cold; exits 1 while the model_agreement row has no figure |
+| `make vg-sweep` | `runs/vg_sweep.txt` | Gc, power, gate dead time, overlap and on-time, and the noise figure, against vg from 0.25 to 0.65 V at tt and slow_cold |
 | `make noise-impedance` | `runs/noise_impedance.txt` | a 20 MHz current into the I TIA inputs of the running whole circuit at tt, slow_cold and slow_hot, against the baseband impedance of the noise bench; fails beyond 20% |
 | `make power-down-devices` | `runs/power_down_devices.txt` | every MOS device above 10 nA in power-down at fast_hot |
 | `make lo-states` | `runs/lo_states.txt` | the en_lo release with the LO running (CK and CKB never low together for longer than at their crossings in steady operation) and lo_core enabled with no LO (CK and CKB within 60 mV of the rails, divider outputs still) |
 | `make iq-phase-200` | `runs/iq_phase_200_CORNER.txt` | 200 fixed-seed mismatch samples of the I/Q phase error at tt, slow_cold and fs_cold, about 6 CPU hours a corner, with the stage split; 3 sigma -4.22 to +4.45 deg at tt, -6.40 to +6.12 at slow_cold and -4.47 to +4.62 at fs_cold, all one-hot, missed |
+| `make lo-plus-2mhz` | `runs/lo_plus_2mhz_CORNER.txt` | the whole circuit with the tone at LO + 2 MHz at tt and slow_cold, two baseband periods after settling (about an hour a corner), against the model bench at the same corner: conversion gain and I/Q gain and phase balance |
+| `make sequencer-spice` | `runs/sequencer_spice.txt` | the sequencer's flow, its routed netlist written as SPICE (`circuits/sequencer.spice`), and that netlist on transistors from the release of pd at tt, slow_cold and fast_hot |
 
 `make lnta` prints the LNTA block's pin Gm at the five corners and is part of `make check`.
 
-The project needs `signoff`, the sign-off command of this design flow (`signoff help`), as well as ngspice 45 with the kit's OSDI models, GNU make and Python 3 with venv. Only `SIGNOFF PASS` on the last line of a `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which holds every row that is not met yet and every part that is not built yet.
+The project needs `signoff`, the sign-off command of this design flow (`signoff help`), as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, the kit's OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and OpenSTA, GNU make and Python 3 with venv. Only `SIGNOFF PASS` on the last line of a `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which holds every row that is not met yet and every part that is not built yet.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd |
+| `circuits/` | one subcircuit a file, hand-written SPICE on sg13_lv MOS, cap_cmim and rppd; the macro's netlist and the sequencer's, generated from its flow |
+| `rtl/` | the sequencer in synthesisable SystemVerilog |
+| `flow/` | the sequencer's settings for the kit's stock OpenROAD flow |
 | `layout/` | the klayout.db script that draws the divider and the switch quad |
-| `benches/` | ngspice testbenches, and bench-only parts in `benches/parts/` |
-| `nonquad/` | measurement code: edge phase, one-hot count and on-time, the I/Q error split by stage, baseband fit of Gc, noise combining and the injected impedance, the power-down device list, the CK and CKB release |
-| `tests/` | known-answer tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `benches/` | ngspice testbenches, the model's block benches in `benches/model/`, the sequencer's Icarus testbench in `benches/logic/`, and bench-only parts in `benches/parts/` |
+| `model/` | the model of conversion gain, wake-up, I/Q balance and image rejection, and the command benches that simulate its blocks |
+| `nonquad/` | measurement code: edge phase, one-hot count and on-time, the I/Q error split by stage, baseband fits of Gc and of the LO + 2 MHz gain and I/Q balance, noise combining and the injected impedance, the power-down device list, the CK and CKB release, current probes inside the analog top, the sequencer's benches, and the datasheet's tables and plots |
+| `tests/` | known-answer tests of the measurement code and the model, with their inputs in `tests/cases/` and tool output in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (`nonquad.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits and the pending list |
-| `doc/` | design review table, the I/Q variance split, the notes on each design failure met, and the figures with their scripts |
+| `doc/` | datasheet, model and sequencer pages, design review table, the I/Q variance split, the notes on each design failure met, and the figures with their scripts |
 
-The measurement code uses numpy and scipy, installed from the package index into `build/venv`.
+The measurement code and the model use numpy and scipy, installed from the package index into `build/venv`.
