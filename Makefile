@@ -191,7 +191,8 @@ lo-plus-2mhz: venv $(foreach corner,$(LO2_CORNERS),build/lo_plus_2mhz_$(corner).
 	@status=0; for corner in $(LO2_CORNERS); do \
 		signoff sim signoff/nonquad.toml model --corner $$corner -j 1 \
 			--out build/signoff/lo2_model_$$corner > build/lo2_model_$$corner.log 2>&1 || status=1; \
-		$(PY) -m model.compare $$corner build/lo_plus_2mhz_$$corner.log build/lo2_model_$$corner.log \
+		$(PY) -m model.compare $$corner build/signoff/lo2_$$corner/spec/lo_plus_2mhz/$$corner/post.log \
+			build/signoff/lo2_model_$$corner/spec/model/$$corner/command.log \
 			> runs/lo_plus_2mhz_$$corner.txt || status=1; \
 		grep "^# signoff sim exit status" build/lo_plus_2mhz_$$corner.log >> runs/lo_plus_2mhz_$$corner.txt; \
 		cat runs/lo_plus_2mhz_$$corner.txt; \

@@ -3,8 +3,9 @@ LO + 2 MHz, at one corner, as a record for runs/.
 
 python -m model.compare CORNER TRANSISTOR_LOG MODEL_LOG
 
-Each log is the output of a signoff sim run, whose figure lines read
-'BENCH CORNER: name=value, ...'.
+The logs are those of the two runs' own folders, the whole circuit's
+post-processing (post.log) and the model bench's output (command.log), whose
+figure lines read 'name = value'.
 """
 
 import re
@@ -24,20 +25,22 @@ class CompareError(ValueError):
     pass
 
 
-def figures(text, bench, corner):
-    """The figures that a signoff sim log printed for bench at corner."""
-    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
-    if len(lines) != 1:
-        raise CompareError(f"{len(lines)} figure lines of {bench} at {corner}, not one")
+def figures(text):
+    """The figures of a run's log, each printed once as 'name = value'."""
     values = {}
-    for item in lines[0].split(": ", 1)[1].split(", "):
-        name, _, value = item.partition("=")
-        if not re.fullmatch(r"\w+", name):
-            raise CompareError(f"unreadable figure {item!r}")
+    for line in text.splitlines():
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not found:
+            continue
+        name, value = found.groups()
+        if name in values:
+            raise CompareError(f"{name} printed twice")
         try:
             values[name] = float(value)
         except ValueError:
             raise CompareError(f"{name} is not a number: {value!r}") from None
+    if not values:
+        raise CompareError("no figures in the log")
     return values
 
 
@@ -55,8 +58,8 @@ def compare(transistor, model):
 
 
 def record(corner, transistor_log, model_log):
-    transistor = figures(Path(transistor_log).read_text(), "lo_plus_2mhz", corner)
-    model = figures(Path(model_log).read_text(), "model", corner)
+    transistor = figures(Path(transistor_log).read_text())
+    model = figures(Path(model_log).read_text())
     lines = [f"# whole circuit (schematic with the drawn divider and switch quad extracted) against the "
              f"model at {corner}, tone at LO + 2 MHz, written by make lo-plus-2mhz",
              f"# {'figure':<22} {'transistors':>12} {'model':>10} {'model - tr.':>12}  within"]

@@ -26,12 +26,12 @@ def test_a_gap_of_either_sign_is_judged_by_its_size(model, circuit, agrees):
     assert ok is agrees
 
 
-@pytest.mark.parametrize("name", ["model_missing.log", "model_garbled.log"])
+@pytest.mark.parametrize("name", ["model_missing.log", "model_garbled.log", "model_twice.log"])
 def test_a_missing_or_garbled_model_figure_fails(name):
     with pytest.raises(CompareError):
         record("slow_cold", CASES / "transistor.log", CASES / name)
 
 
-def test_a_corner_with_no_line_fails():
+def test_a_log_with_no_figure_fails():
     with pytest.raises(CompareError):
-        figures((CASES / "transistor.log").read_text(), "lo_plus_2mhz", "tt")
+        figures("Not a sign-off.\nlo_plus_2mhz tt: gain_db=34.4, and 3 more\n")
