@@ -188,3 +188,8 @@ The plan was reviewed twice before design, the first landing once after it (case
      - medium
      - The slots come from the model bench's start-up figures at the five corners: 5 cycles for the bias, 10 for the TIA and the LNTA's DC blocks (483 ns after en_bias at slow_cold), 2 for the LNTA's cascodes (42 ns worst), and ``ready`` 8 cycles after en_lo. en_lo now rises 692 to 731 ns after the release of pd instead of 1192 to 1231 ns.
      - Bench ``model`` (``wake_up_us`` and every start-up at each corner), bench ``sequencer``, ``make sequencer-spice``.
+   * - D14
+     - With the tone at LO + 2 MHz the whole circuit reads a Q over I gain imbalance of +0.149 dB at slow_cold (-0.015 dB at tt), which the model, at 0.000 dB, misses by more than the 0.1 dB that its record accepts. The model takes the I/Q balance from the rising edges of the gates only. At slow_cold the Q gates are on for 26.44% of the LO period against 26.09% for I, and the fundamental of a pulse grows as sin(pi d), which alone would give about 0.09 dB; this cause has not been tested.
+     - low
+     - None yet. The gain and the phase balance agree (32.95 against 32.82 dB, -0.229 against -0.219 deg at slow_cold; 34.40 against 34.41 dB at tt), and the image rejection is a stretch row.
+     - ``make lo-plus-2mhz`` (``runs/lo_plus_2mhz_slow_cold.txt``), which exits 1 while the imbalance disagrees.
