@@ -102,7 +102,9 @@ set threshold = "$&threshold"
 alter vcm_model dc = $vcm
 destroy all
 
-* running lo_core, one period of the injection, 54 lo periods, after the gate bias has settled
+* running lo_core, one period of the injection, 54 lo periods, from 70 ns
+* At slow_cold the gate bias then still sits about 3 mV above its settled level, which
+* moves the noise figure by under 0.01 dB by the vg sweep's slope.
 * The held-on tias stay disabled in this transient, which otherwise crawls at fs_cold.
 alter ven_tia dc = 0
 save v(xlo.xswitch.g_ip) v(xlo.xswitch.g_in) v(port_ip) v(port_in)
@@ -181,8 +183,6 @@ let zt = abs(v(out_ip, out_in))
 set zt_ip = "$&zt"
 alter @izt[acmag] = 0
 op
-let gate_op = v(xsw.g_ip)
-set gate_op_ip = "$&gate_op"
 let vcm_bb_ip = v(vcm_bb)
 set vcm_bb_ip = "$&vcm_bb_ip"
 let out_ip_ip = v(out_ip)
@@ -196,7 +196,8 @@ set out_qn_ip = "$&out_qn_ip"
 noise v(out_ip, out_in) vnref lin 1 2meg 2meg 1
 print all > noise_ip.txt
 
-* i- held on
+* i- held on, at the level read on the running i+ gate, which the post compares with
+* the running i- gate's own
 alter vgate_ip dc = $gate_low
 alter vgate_in dc = $gate_on
 alter @izt[acmag] = 1
@@ -205,8 +206,6 @@ let zt = abs(v(out_ip, out_in))
 set zt_in = "$&zt"
 alter @izt[acmag] = 0
 op
-let gate_op = v(xsw.g_in)
-set gate_op_in = "$&gate_op"
 let vcm_bb_in = v(vcm_bb)
 set vcm_bb_in = "$&vcm_bb_in"
 let out_ip_in = v(out_ip)
@@ -238,8 +237,6 @@ echo "gate_on_in = $gate_on_in" >> held.txt
 echo "gate_low = $gate_low" >> held.txt
 echo "gate_peak = $gate_peak" >> held.txt
 echo "on_share = $on_share" >> held.txt
-echo "gate_op_ip = $gate_op_ip" >> held.txt
-echo "gate_op_in = $gate_op_in" >> held.txt
 echo "vcm_bb_ip = $vcm_bb_ip" >> held.txt
 echo "out_ip_ip = $out_ip_ip" >> held.txt
 echo "out_in_ip = $out_in_ip" >> held.txt

@@ -21,7 +21,7 @@ The plan was reviewed twice before design, the first landing once after it (case
      - With one bias return for all eight gates, a ``.noise`` operating point has every switch off, or every switch on and the TIA inputs shorted.
      - high
      - ``switch_quad`` has one rppd return for each phase. The noise bench drives the on phase's return to the transient high gate level (vg plus 0.75 k vdda, k from the coupling at the LO) and the others to the low level.
-     - Bench ``noise`` prints ``gate_op_gap_mv`` (operating point against the on level of the bench's own lo_core transient, 0 at every corner) and ``nf_phase_gap_db`` (I+ on against I- on). The 0.12 dB gap at slow_cold came from two runs that started from transient operating points after gmin and source stepping failed; with nodesets the two phases agree within 1e-7 dB at every corner.
+     - Bench ``noise`` prints ``gate_on_gap_mv`` (the on level of the running I+ gate, at which both held phases are set, against the running I- gate's own on level, 0.11 to 1.75 mV over the corners; case S6) and ``nf_phase_gap_db`` (I+ on against I- on). The 0.12 dB gap at slow_cold came from two runs that started from transient operating points after gmin and source stepping failed; with nodesets the two phases agree within 1e-7 dB at every corner.
    * - R3
      - Current sources switched off at their gates leak tens of uA at fast_hot, and an LO chain with no off state keeps switching while powered down.
      - high
@@ -140,7 +140,7 @@ The plan was reviewed twice before design, the first landing once after it (case
    * - D8
      - With a fixed vg the on-time at the threshold spread by 4 to 5% of the period over the corners, more than the 4.3% window between dead time and 20 ps of overlap, because vcm_bb, and with it the threshold, moves from 0.20 to 0.40 V over temperature while the gate swing stays put. A first gate bias network of 22 kohm settled in about 90 ns, slower than the frontend bench's read-out.
      - high
-     - ``gate_bias`` puts the gates at vcm_bb plus half of vg, from eight times the bias core current into two 5.6 kohm rppd resistors, which settle in about 25 ns. The spread fell to about 2% of the period. Over vg from 0.25 to 0.65 V only 0.45 and 0.55 V keep tt and slow_cold both free of dead time and within 20 ps of overlap.
+     - ``gate_bias`` puts the gates at vcm_bb plus half of vg, from eight times the bias core current into two 5.6 kohm rppd resistors, which with the four Cg settle with a time constant of about 30 ns at tt and 35 to 60 ns at slow_cold (case S3). The spread fell to about 2% of the period. Over vg from 0.25 to 0.65 V only 0.45 and 0.55 V keep tt and slow_cold both free of dead time and within 20 ps of overlap.
      - Bench ``frontend`` (two read-out windows, dead time, overlap and on-time at every corner), ``make vg-sweep`` (``runs/vg_sweep.txt``), the note on the switch gate overlap.
    * - D9
      - Under a 5 ps step ceiling the truncation error never shortened the I/Q bench's step, and a slow_cold mismatch sample read its I/Q error 0.36 deg away from a forced 0.5 ps step, all of it in the gate-coupling stage.
@@ -184,7 +184,7 @@ The plan was reviewed twice before design, the first landing once after it (case
      - ``conversion_gm`` and ``iq_balance`` take Q leading I above the LO, the model uses the same sign, and the case records were regenerated.
      - ``tests/test_baseband.py``, ``tests/test_model_frontend.py``, ``make lo-plus-2mhz``.
    * - D13
-     - The sequencer's first slots took the bias start-up of the ``bias_startup`` bench (27 to 43 ns with 50 fF on vcm_bb). With its real load the bias settles in 59 to 144 ns (144 ns at slow_hot), longer than the 3-cycle slot; the LNTA slot of 14 cycles covered the DC blocks, which charge from en_bias and were up long before.
+     - The sequencer's first slots took the bias start-up of the ``bias_startup`` bench (27 to 43 ns for its own current, with 50 fF on vcm_bb). The model's start-up bench, which enables the bias with every block that it feeds, reads it up in 59 to 144 ns (144 ns at slow_hot), longer than the 3-cycle slot; the LNTA slot of 14 cycles covered the DC blocks, which charge from en_bias and were up long before.
      - medium
      - The slots come from the model bench's start-up figures at the five corners: 5 cycles for the bias, 10 for the TIA and the LNTA's DC blocks (483 ns after en_bias at slow_cold), 2 for the LNTA's cascodes (42 ns worst), and ``ready`` 8 cycles after en_lo. en_lo now rises 692 to 731 ns after the release of pd instead of 1192 to 1231 ns.
      - Bench ``model`` (``wake_up_us`` and every start-up at each corner), bench ``sequencer``, ``make sequencer-spice``.
@@ -193,3 +193,13 @@ The plan was reviewed twice before design, the first landing once after it (case
      - low
      - None yet. The gain and the phase balance agree (32.95 against 32.82 dB, -0.229 against -0.219 deg at slow_cold; 34.40 against 34.41 dB at tt), and the image rejection is a stretch row.
      - ``make lo-plus-2mhz`` (``runs/lo_plus_2mhz_slow_cold.txt``), which exits 1 while the imbalance disagrees.
+   * - S3
+     - ``iq_phase`` read the gates 20.5 to 28 ns after en_lo while the gate bias still settled. For 5 to 8 ns after the release CK and CKB are both low and all four gates pulse together, which pumps the gate bias node to about 1.0 V, and it recovers with a time constant of 35 to 60 ns at slow_cold; the four gates' own means were also 1 to 4 mV apart, which moves the error by about 0.08 deg per mV. Settled, the overlap was 1 to 3 ps smaller and the error moved by up to 0.27 deg.
+     - high
+     - The bench starts with en_lo high and runs the chain three times (34 LO periods, 13 periods, then the 10 ns read), each run taking up the previous one's levels at a rising LO zero crossing with each gate's coupling charge set so that its mean sits at the operating point's gate bias. No source is added to the circuit. The post script fails the bench when a gate's mean sits more than 1 mV from vg or vg moves by more than 0.5 mV over the window (``gate_bias_gap_mv``, ``gate_bias_drift_mv``). On seeds 1 and 2 at slow_cold the bench reads +1.040 and -1.452 deg and 7.92 and 14.04 ps of overlap against +1.047 and -1.450 deg and 7.88 and 14.07 ps read after 150 ns. A tt sample takes 56 s of CPU against 90 s before. Re-recorded over 200 seeds at slow_cold: sigma 1.71 deg (2.09 before), 104 seeds with gate dead time, up to 19.1 ps.
+     - Bench ``iq_phase`` (``gate_bias_gap_mv``, ``gate_bias_drift_mv``), ``tests/test_post.py``, ``make iq-phase-200`` at slow_cold (``runs/iq_phase_200_slow_cold.txt``); the tt and fs_cold records were taken with the old start and wait for a rerun. The note on the I/Q testbench's gate bias start.
+   * - S6
+     - The analog top held nine zero-volt sources as current meters between blocks; the noise bench's ``gate_op_gap_mv`` read 0 at every corner by construction; the bias start-up's ramp figure was negative at every corner, and its vcm_bb load was 50 fF against about 1 pF of CMFB gates; ``iq_phase`` and ``lo_core`` end the RF side in 3.75 pF, which is wrong for any current read there.
+     - medium
+     - The benches that read currents inside the top write ``.probe i(xdut.INSTANCE,TERMINAL)``, which ngspice 45 honours only for top-level instances, and ``nonquad.probes`` writes a copy of the top with the zero-volt sources into the run folder; ``circuits/nonquad.spice`` holds only blocks and wire loads. The noise bench's ``gate_on_gap_mv`` compares the running I+ gate's on level, at which the held phases are set, with the running I- gate's own. The ramp case of ``bias_startup`` is timed from the instant vdda reaches 1.08 V, against 95% of the current that the bias gives with the supply held at 1.08 V, because the current still rises with the supply (11% from 1.08 to 1.2 V at tt), so 95% of the final current measured the rest of the ramp (1230 ns at fast_hot); it reads 0 at every corner, the bias being up 367 to 445 ns before the supply reaches 1.08 V, and the bench prints the literal figure as ``ramp_to_final_ns``. vcm_bb carries the eight CMFB reference devices (1.26 pF at tt) and ib_gate drives ``gate_bias``. ``iq_phase`` and ``lo_core`` keep their 3.75 pF RF node, and no current is read there; the model's network bench is driven by the LNTA.
+     - Benches ``frontend``, ``power_down`` (3.72 uA at fast_hot with the probes, as with the meters), ``noise``, ``bias_startup``, ``model``; ``tests/test_probes.py``, ``tests/test_bias_startup.py``; the notes on the current meters in the analog top, the noise bench's gate gap and the bias start-up ramp.

@@ -47,7 +47,7 @@ SWITCH_THRESHOLD = 0.45
 GATE_BIAS_GAP = 1e-3
 GATE_BIAS_DRIFT = 0.5e-3
 
-# noise bench: TIA outputs against vcm_bb, held-on gate against its on level
+# noise bench: TIA outputs against vcm_bb, the held-on level against the running I- gate's
 OUTPUT_GAP = 0.010
 GATE_GAP = 0.050
 BENCH_SHARE = 1e-3
@@ -305,10 +305,11 @@ def noise():
     show("gate_low_v", held["gate_low"])
     show("gate_peak_v", held["gate_peak"])
     show("on_share_pct", 100 * held["on_share"])
-    gate_gap = max(abs(held["gate_op_ip"] - held["gate_on"]), abs(held["gate_op_in"] - held["gate_on"]))
-    show("gate_op_gap_mv", 1e3 * gate_gap)
+    # both phases are held on at the level read on the running I+ gate
+    gate_gap = abs(held["gate_on_in"] - held["gate_on"])
+    show("gate_on_gap_mv", 1e3 * gate_gap)
     if gate_gap > GATE_GAP:
-        raise SystemExit(f"the held-on gate sits {1e3 * gate_gap:.0f} mV from its on level")
+        raise SystemExit(f"I- is held on {1e3 * gate_gap:.0f} mV from the on level of its running gate")
 
 
 def injection():

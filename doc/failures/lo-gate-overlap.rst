@@ -60,6 +60,6 @@ Once the divider swings to the rail at slow_cold (see the note on the divider wi
 
 The gate bias now follows vcm_bb. The bias block sends eight times its core current into two equal 5.6 kohm resistors, one to vss and one to the vg pin (``gate_bias``), so the gates sit at vcm_bb plus half of vg. The driver is a mild narrowing chain (1.75/2.5, 3.25/4.75, 6/13.5 and 24/36 um NMOS/PMOS).
 
-The first version used 22 kohm resistors and a default vg of 0.15 V, tuned in the iq_phase testbench. Through 22 kohm the four Cg charge with a time constant of about 90 ns, so the gate bias was still falling from the step that the drivers put on Cg when they start, and the frontend bench's two read-out windows disagreed by 0.08 dB at slow_hot. The iq_phase testbench reads 15 ns after en_lo, long before the bias settles, so the vg it suggested left the settled gates of the whole circuit about 0.1 V low, and slow_hot showed 12 ps of dead time (on-time 22.4%). With 5.6 kohm the bias settles in about 25 ns and the windows agree within 0.03 dB. The iq_phase testbench still reads its overlap before the bias has settled; its rows are the one-hot count and the I/Q error, which a common shift of the gate bias does not move. The noise bench now reads its running lo_core from 70 ns on.
+The first version used 22 kohm resistors and a default vg of 0.15 V, tuned in the iq_phase testbench. Through 22 kohm the four Cg charge with a time constant of about 90 ns, so the gate bias was still falling from the step that the drivers put on Cg when they start, and the frontend bench's two read-out windows disagreed by 0.08 dB at slow_hot. The iq_phase testbench reads 15 ns after en_lo, long before the bias settles, so the vg it suggested left the settled gates of the whole circuit about 0.1 V low, and slow_hot showed 12 ps of dead time (on-time 22.4%). With 5.6 kohm the bias settles with a time constant of about 30 ns at tt and 35 to 60 ns at slow_cold, and the windows agree within 0.03 dB. The iq_phase testbench read its overlap before the bias had settled until it was given a settled start (see the note on the I/Q testbench's gate bias start). The noise bench now reads its running lo_core from 70 ns on.
 
 The frontend bench (whole circuit, package feed, drawn divider and switch quad extracted) at vg 0.40 V read no dead time and an overlap of 3.6 ps at slow_cold, 5.4 ps at slow_hot, 8.0 ps at fs_cold, 11.4 ps at fast_hot and 12.4 ps at tt, with on-times of 25.4 to 27.6% of the period, and 29.5 mW at tt. The default vg is 0.45 V, and the clean-clone CI run on commit 447df79 read 6.9 ps at slow_cold, 8.7 ps at slow_hot, 10.6 ps at fs_cold, 12.8 ps at fast_hot and 14.3 ps at tt there, with no dead time. With the frontend bench's present step control (see the note on the frontend step control), the run on commit 1c970de read 7.9 ps at slow_cold, 8.6 ps at slow_hot, 10.5 ps at fs_cold, 12.9 ps at fast_hot and 14.2 ps at tt, again with no dead time; at slow_cold that step control reads 1.0 ps more than a forced 2 ps step.

@@ -194,6 +194,17 @@ def chain_cases():
                                      "nonquad.edges.EdgeError: phases qn and ip do not toggle\n")
 
 
+def gate_bias_cases():
+    """The chain record with the supply, vcm, the lo_core current, and vg at the
+    gates' mean."""
+    time, columns = chain_record()
+    window = time >= time[-1] - 16 * PERIOD
+    settled = float(np.mean(columns["gate_ip"][window]))
+    extra = {"vdda": np.full_like(time, VDD), "vcm": np.full_like(time, 0.3), "vg": np.full_like(time, settled),
+             "i_lo": np.full_like(time, 0.01)}
+    write_record(HERE / "gate_bias_settled.txt", time, {**extra, **columns})
+
+
 def injection_cases():
     """A 20 MHz current into a 300 ohm network, 5% of it out by Q, with a
     4.28 GHz ripple and a settling drift on every column."""
@@ -224,3 +235,4 @@ if __name__ == "__main__":
     baseband_cases()
     chain_cases()
     injection_cases()
+    gate_bias_cases()
