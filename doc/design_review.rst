@@ -203,3 +203,8 @@ The plan was reviewed twice before design, the first landing once after it (case
      - medium
      - The benches that read currents inside the top write ``.probe i(xdut.INSTANCE,TERMINAL)``, which ngspice 45 honours only for top-level instances, and ``nonquad.probes`` writes a copy of the top with the zero-volt sources into the run folder; ``circuits/nonquad.spice`` holds only blocks and wire loads. The noise bench's ``gate_on_gap_mv`` compares the running I+ gate's on level, at which the held phases are set, with the running I- gate's own. The ramp case of ``bias_startup`` is timed from the instant vdda reaches 1.08 V, against 95% of the current that the bias gives with the supply held at 1.08 V, because the current still rises with the supply (11% from 1.08 to 1.2 V at tt), so 95% of the final current measured the rest of the ramp (1230 ns at fast_hot); it reads 0 at every corner, the bias being up 367 to 445 ns before the supply reaches 1.08 V, and the bench prints the literal figure as ``ramp_to_final_ns``. vcm_bb carries the eight CMFB reference devices (1.26 pF at tt) and ib_gate drives ``gate_bias``. ``iq_phase`` and ``lo_core`` keep their 3.75 pF RF node, and no current is read there; the model's network bench is driven by the LNTA.
      - Benches ``frontend``, ``power_down`` (3.72 uA at fast_hot with the probes, as with the meters), ``noise``, ``bias_startup``, ``model``; ``tests/test_probes.py``, ``tests/test_bias_startup.py``; the notes on the current meters in the analog top, the noise bench's gate gap and the bias start-up ramp.
+   * - D15
+     - The first planted fault of the model drew both LNTA tank capacitors a decade long. The clean-clone CI run on d8b31b0 did not count it as caught: the tank then rings near 725 MHz with a time constant of about 13 ns, so at slow_cold the model's network bench found its windows unsettled (the RF port moved by 1.16% between halves) and stopped with an error, and an error is not a failed row.
+     - medium
+     - The fault now copies the coupling capacitor's 50 by 50 um into the tank capacitors (3.75 pF for 1.44 pF), a slip of copying the next line. The model bench then runs at every corner and reads 25.6 dB at slow_cold and 26.4 dB at slow_hot against 28. The network bench's settling check is kept as it is.
+     - The faults check of ``signoff run signoff/nonquad.toml`` (fault ``tank_cap``); the patched copy run at the five corners.

@@ -113,7 +113,7 @@ The network bench holds the gate bias node and the gates at the operating point'
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/nonquad.toml model --corner CORNER -j 1`` on the schematic with the divider and switch quad extracted. The whole circuit was not run.
+Each column is one run of ``signoff sim signoff/nonquad.toml model --corner CORNER -j 1`` on the schematic with the divider and switch quad extracted, with the sequencer's first slots (en_lo 1231 ns after the release of pd). The sign-off run's figures at the five corners, with the present slots, are in the datasheet's results.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +183,10 @@ Each column is one run of ``signoff sim signoff/nonquad.toml model --corner CORN
      - 108 (102)
      - 127 (117)
 
-The gain spread over these three corners is 1.7 dB. At every corner each block is up before the end of its slot, so the wake-up is the sequencer's en_lo (1231 ns after the release of pd at the latest), the gate bias's return after the LO starts (42 to 66 ns) and the envelope (93 to 135 ns). The network bench takes 51 to 76 s of a run and the start-up bench 33 to 43 s. At tt the gain is 0.07 dB above Gc times |Zt(2 MHz)|, because the TIA's input impedance is inductive at 2 MHz and the network's own impedance carries its rotation. At 20 MHz the model puts the gain 1.5 dB below Gc times |Zt|, less than the several dB that case S5 of the design review of the plan records for the whole circuit, because it holds z and c at their DC values while the network's baseband impedance falls with frequency as the tank departs from its centre.
+The gain spread over these three corners is 1.7 dB. With the first slots every block was up before the end of its slot, so the wake-up was the sequencer's en_lo (1231 ns after the release of pd at the latest), the gate bias's return after the LO starts (42 to 66 ns) and the envelope (93 to 135 ns). The slots now come from these start-ups at the five corners (the power-up sequencer's page has them), and en_lo rises 731 ns after the release at the latest; the model bench then reads a wake-up of 0.88 to 0.91 us at the five corners.
+
+The whole circuit with the tone at LO + 2 MHz (``make lo-plus-2mhz``) reads a gain of 34.41 dB at tt and 32.82 dB at slow_cold, against the model's 34.40 and 32.95 dB, and an I/Q phase error of -0.023 and -0.219 deg against -0.061 and -0.229 deg. Its Q over I gain imbalance of +0.149 dB at slow_cold is not in the model, which takes the I/Q balance from the rising edges of the gates alone (case D14 of the design review). The network bench takes 51 to 76 s of a run and the start-up bench 33 to 43 s. At tt the gain is 0.07 dB above Gc times |Zt(2 MHz)|, because the TIA's input impedance is inductive at 2 MHz and the network's own impedance carries its rotation. At 20 MHz the model puts the gain 1.5 dB below Gc times |Zt|, less than the several dB that case S5 of the design review of the plan records for the whole circuit, because it holds z and c at their DC values while the network's baseband impedance falls with frequency as the tank departs from its centre.
 
 The ``image_rejection`` bench was run on its 30 fixed seeds at tt (``signoff sim signoff/nonquad.toml image_rejection --corner tt --samples 30 -j 2``). Sample 12 failed there on the TIA bench's check of the output common mode, whose Q TIA sat 10.1 mV from vcm_bb under mismatch against a bound of 10 mV. The bound is now 50 mV, as in the tia bench, and sample 12 was rerun alone with the same header. The image rejection ranges from 30.8 to 55.5 dB (median 41.0 dB), and 6 of the 30 samples are below 35 dB, so the stretch row is missed. The gate edges decide it: their I/Q error has a sigma of 1.54 degrees over these samples, against 0.34% and 0.23 degrees for the gain and phase mismatch of the two TIAs at 2 MHz. A sample takes 72 s of CPU, 68 s of it in the network bench. On mismatch seed 7 the gate error read with the network bench's 20 ps step ceiling is within 0.016 degree of a forced 2 ps step.
 
-The planted fault ``tank_cap`` (``tests/faults/tank_cap.patch``) draws both tank capacitors ten times too large. Applied to a copy, the model bench reads a gain of 19.4 dB at tt, with the LNTA's output impedance at 0.4 - j50 ohm and Gc at 5.3 mS. A tank capacitor a decade short instead does not serve as a fault: Ld and Cc then form a series resonance that raises the gain at tt to 35.2 dB (see the note on LNTA tank tuning).
+The planted fault ``tank_cap`` (``tests/faults/tank_cap.patch``) draws both tank capacitors with the 50 by 50 um of the coupling capacitor on the next line, 3.75 pF for 1.44 pF. Applied to a copy, the model bench reads a gain of 25.6 dB at slow_cold and 26.4 dB at slow_hot, below the 28 dB limit, and 30.1, 30.4 and 29.2 dB at tt, fast_hot and fs_cold. A first version drew the capacitors a decade long (19.4 dB at tt), but its tank rings near 725 MHz with a time constant of about 13 ns, so at slow_cold the network bench's windows had not settled and the bench stopped with an error, which the faults check does not count as a catch. A tank capacitor a decade short does not serve as a fault either: Ld and Cc then form a series resonance that raises the gain at tt to 35.2 dB (see the note on LNTA tank tuning).

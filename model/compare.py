@@ -60,14 +60,16 @@ def compare(transistor, model):
 def record(corner, transistor_log, model_log):
     transistor = figures(Path(transistor_log).read_text())
     model = figures(Path(model_log).read_text())
-    lines = [f"# whole circuit (schematic with the drawn divider and switch quad extracted) against the "
-             f"model at {corner}, tone at LO + 2 MHz, written by make lo-plus-2mhz",
+    rows = compare(transistor, model)
+    bounds = {row[0]: row[2] for row in COMPARED}
+    lines = [f"# whole circuit on transistors against the model at {corner}, tone at LO + 2 MHz, "
+             f"schematic with the drawn divider and switch quad extracted, written by make lo-plus-2mhz",
              f"# {'figure':<22} {'transistors':>12} {'model':>10} {'model - tr.':>12}  within"]
-    for name, circuit, modelled, gap, agrees in compare(transistor, model):
-        bound = dict((row[0], row[2]) for row in COMPARED)[name]
-        lines.append(f"lo_plus_2mhz {corner}: {name:<22} {circuit:>12.4f} {modelled:>10.4f} {gap:>+12.4f}  "
-                     f"{'yes' if agrees else 'no'} ({bound:g})")
-    lines.append(f"# whole circuit: " + ", ".join(f"{k}={v:g}" for k, v in transistor.items()))
+    for name, circuit, modelled, gap, agrees in rows:
+        lines.append(f"# {name:<22} {circuit:>12.4f} {modelled:>10.4f} {gap:>+12.4f}  "
+                     f"{'yes' if agrees else 'no'} ({bounds[name]:g})")
+    lines.append(f"lo_plus_2mhz {corner}: " + ", ".join(f"{k}={v:g}" for k, v in transistor.items()))
+    lines.append(f"model {corner}: " + ", ".join(f"{name}={model[name]:g}" for _, name, _ in COMPARED))
     return "\n".join(lines) + "\n"
 
 

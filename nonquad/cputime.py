@@ -1,7 +1,8 @@
 """Time of each bench in the last sign-off runs, from the ngspice logs.
 
 Every deck ends with `rusage time`, which prints the analysis time of its
-single-thread run. Runs are summed over corners and samples.
+single-thread run, and a command bench prints the same line for each ngspice
+run that it makes. Runs are summed over corners and samples.
 """
 
 import re
@@ -10,19 +11,39 @@ from collections import defaultdict
 from pathlib import Path
 
 PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+COMMAND_CPU = re.compile(r"^cpu_\w+_s = ([0-9.eE+-]+)$", re.MULTILINE)
+
+
+def run_seconds(folder):
+    """Analysis time of one run folder: the deck's own log, else the times that
+    a command bench printed, from ngspice's line or its own cpu_NAME_s figures."""
+    deck = folder / "run.log"
+    if deck.is_file():
+        found = PATTERN.findall(deck.read_text(errors="replace"))
+        if found:
+            return float(found[-1])
+    command = folder / "command.log"
+    if command.is_file():
+        text = command.read_text(errors="replace")
+        found = PATTERN.findall(text) or COMMAND_CPU.findall(text)
+        if found:
+            return sum(float(value) for value in found)
+    return None
 
 
 def bench_times(root):
     totals = defaultdict(lambda: [0.0, 0, 0])
-    for log in sorted(Path(root).glob("*/spec/*/*/run.log")):
-        configuration, bench = log.parts[-5], log.parts[-3]
+    folders = {log.parent for name in ("run.log", "command.log")
+               for log in Path(root).glob(f"*/spec/*/*/{name}")}
+    for folder in sorted(folders):
+        configuration, bench = folder.parts[-4], folder.parts[-2]
         if ".sim." in configuration:
             continue
         entry = totals[(configuration, bench)]
-        found = PATTERN.findall(log.read_text(errors="replace"))
+        seconds = run_seconds(folder)
         entry[2] += 1
-        if found:
-            entry[0] += float(found[-1])
+        if seconds is not None:
+            entry[0] += seconds
             entry[1] += 1
     return totals
 

@@ -26,6 +26,7 @@ NETLISTS = ("schematic", "configured", "layout")
 STATUS = re.compile(r"(?:(?:met|missed|measured)(?: on the schematic)?|not measured)(?: \(stretch\))?")
 NAME = r"\w[\w.+-]*"
 WHERE = re.compile(rf"(?P<corner>{NAME})(?P<conditions>(?: {NAME}=[^\s,]+)*)"
+                   rf"(?: sample (?P<sample>\d+))?"
                    rf"(?:, (?P<statistic>[\w/]+) of (?P<samples>\d+) samples)?")
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (.*)$")
 CELL = re.compile(r"^\* (\w+)(, extracted by \w+)?$", re.M)
@@ -141,14 +142,16 @@ def table_cells(line):
 
 
 def read_table(path):
-    """Limit and status of each line of spec/table.md, by the row's text."""
+    """Limit and status of each line of spec/table.md, as (row text, entry)
+    in the table's order. Two rows may share a text (a row at typical alone
+    and the same row at every corner); the table keeps the rows' order."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
     lines = path.read_text().splitlines()
     if len(lines) < 2 or lines[0] != TABLE_HEADER or not re.fullmatch(r"(\|---)+\|", lines[1]):
         raise DatasheetError(f"{path}: not a results table")
-    table = {}
+    table = []
     for index, line in enumerate(lines[2:], start=3):
         cells = table_cells(line)
         if not cells or len(cells) != 8:
@@ -156,9 +159,7 @@ def read_table(path):
         about, limit, status = cells[0], cells[1], cells[7]
         if not STATUS.fullmatch(status):
             raise DatasheetError(f"{path}:{index}: unknown status {status!r}")
-        if about in table:
-            raise DatasheetError(f"{path}:{index}: {about!r} appears twice")
-        table[about] = {"limit": limit, "status": status}
+        table.append((about, {"limit": limit, "status": status}))
     return table
 
 
@@ -169,6 +170,10 @@ def parse_where(where, corners):
         raise DatasheetError(f"unreadable place {where!r}")
     if match["corner"] not in corners:
         raise DatasheetError(f"place {where!r} names no corner of the configuration")
+    if match["sample"] and match["statistic"]:
+        raise DatasheetError(f"place {where!r} is one sample and a statistic")
+    if match["sample"]:
+        return match["corner"], match["conditions"].strip(), "each", None
     return match["corner"], match["conditions"].strip(), match["statistic"], match["samples"]
 
 
@@ -279,7 +284,9 @@ def corner_cells(values, corners):
             found = sorted(found)
             text = number(found[0]) if len(found) == 1 else f"{number(found[0])} to {number(found[-1])}"
             notes = [conditions] if conditions else []
-            if statistic:
+            if statistic == "each":
+                notes.append(f"{len(found)} samples")
+            elif statistic:
                 notes.append(f"{statistic} of {samples} samples")
             parts.append(text + (f" ({', '.join(notes)})" if notes else ""))
         cells[corner] = "; ".join(parts)
@@ -305,9 +312,14 @@ def results(runs, root=ROOT):
         values = read_values(spec / "values.csv")
         table = read_table(spec / "table.md")
         texts = {row["about"] for row in rows.values()}
-        unknown = [about for about in table if about not in texts]
+        unknown = [about for about, _ in table if about not in texts]
         if unknown:
             raise DatasheetError(f"{spec / 'table.md'}: no row of {config} reads {unknown[0]!r}")
+        entries = {}
+        for name, row in rows.items():
+            matching = [index for index, (about, _) in enumerate(table) if about == row["about"]]
+            if matching:
+                entries[name] = table.pop(matching[0])[1]
         grouped = {}
         for line in values:
             row = rows.get(line["row"])
@@ -319,7 +331,7 @@ def results(runs, root=ROOT):
             grouped.setdefault(line["row"], []).append(line)
 
         for name, row in rows.items():
-            found, entry = grouped.get(name, []), table.get(row["about"])
+            found, entry = grouped.get(name, []), entries.get(name)
             if not found and not entry:
                 continue
             if not entry:

@@ -69,7 +69,7 @@ def test_a_missing_values_file_or_table_fails(tmp_path):
 
 
 def test_table_lines_keep_escaped_bars_in_the_row_text():
-    table = read_table(RUN / "spec/table.md")
+    table = dict(read_table(RUN / "spec/table.md"))
     assert table["I/Q phase error | rising edges (extracted core, fixed-seed mismatch)"] == {
         "limit": "at least -1.5, at most 1.5", "status": "missed on the schematic"}
     assert table["RF pins to the I output at LO + 2 MHz (model, from block benches)"]["status"] == "not measured"
@@ -244,3 +244,13 @@ def test_command_fails_on_a_missing_run_folder(tmp_path):
     with pytest.raises(DatasheetError, match="no such file"):
         main(["--run", "signoff/nonquad.toml", str(tmp_path / "none"), "--out", str(tmp_path / "out.md")])
     assert not (tmp_path / "out.md").exists()
+
+
+def test_a_sample_of_its_own_is_read_as_one_of_many():
+    from nonquad.datasheet import DatasheetError, corner_cells, parse_where
+    assert parse_where("tt sample 3", ["tt"]) == ("tt", "", "each", None)
+    values = [("tt", "", "each", None, 40.5), ("tt", "", "each", None, 31.0)]
+    assert corner_cells(values, ["tt"]) == {"tt": f"{corner_cells([values[1]], ['tt'])['tt'].split(' (')[0]} to "
+                                                 f"{corner_cells([values[0]], ['tt'])['tt'].split(' (')[0]} (2 samples)"}
+    with pytest.raises(DatasheetError):
+        parse_where("tt sample 3, 3sigma of 30 samples", ["tt"])

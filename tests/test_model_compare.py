@@ -9,12 +9,13 @@ CASES = Path(__file__).resolve().parent / "cases" / "compare"
 
 def test_record_gives_the_model_less_the_circuit_and_the_agreement():
     text = record("slow_cold", CASES / "transistor.log", CASES / "model.log")
-    rows = {line.split()[2]: line.split() for line in text.splitlines() if line.startswith("lo_plus_2mhz")}
-    assert float(rows["gain_db"][5]) == pytest.approx(32.9525 - 32.82, abs=1e-4)
-    assert rows["gain_db"][6] == "yes"
-    assert float(rows["iq_gain_imbalance_db"][5]) == pytest.approx(-0.14882, abs=1e-4)
-    assert rows["iq_gain_imbalance_db"][6] == "no"
-    assert float(rows["iq_phase_error_deg"][5]) == pytest.approx(-0.00959, abs=1e-4)
+    rows = {line.split()[1]: line.split() for line in text.splitlines()[2:] if line.startswith("# ")}
+    assert float(rows["gain_db"][4]) == pytest.approx(32.9525 - 32.82, abs=1e-4)
+    assert rows["gain_db"][5] == "yes"
+    assert float(rows["iq_gain_imbalance_db"][4]) == pytest.approx(-0.14882, abs=1e-4)
+    assert rows["iq_gain_imbalance_db"][5] == "no"
+    assert float(rows["iq_phase_error_deg"][4]) == pytest.approx(-0.00959, abs=1e-4)
+    assert "lo_plus_2mhz slow_cold: gain_db=32.82," in text
 
 
 @pytest.mark.parametrize("model, circuit, agrees", [(29.5, 28.0, False), (28.0, 29.5, False), (28.5, 28.0, True)])
