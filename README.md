@@ -22,33 +22,41 @@ The macro (`circuits/nonquad_macro.spice`) holds the analog top (`circuits/nonqu
 
 ## Results
 
-Every figure below was made by the clean-clone CI run of 2026-12-20 (`.ci/run` on commit 1c970de, which runs `signoff run` on `signoff/nonquad.toml` and `signoff/core.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold. The rows of `signoff/nonquad.toml` simulate the drawn divider and switch quad from their layout (capacitance only) and every other block from its schematic. `signoff/core.toml` ends SIGNOFF PASS. The model does not exist yet.
+Every figure below was made by the clean-clone CI run of 2026-12-20 on commit d8b31b0 (`.ci/run`, which runs `signoff run` on `signoff/nonquad.toml` and `signoff/core.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold, unless the row names a make target. The rows of `signoff/nonquad.toml` simulate the drawn divider and switch quad from their layout (capacitance only) and every other block from its schematic. In that run `signoff/core.toml` ended SIGNOFF PASS, and every row of `signoff/nonquad.toml` but the I/Q row was met; the run failed on one planted fault, which the model bench could not judge at slow_cold, and the fault was replaced (case D15 of the design review). The datasheet's results (`doc/datasheet_results.md`) give every row at every corner.
 
 | Figure | tt | Worst corner | Limit | From |
 |---|---|---|---|---|
-| Conversion transconductance Gc, RF pins to TIA inputs, tone at the LO | 33.6 mS | 26.1 mS (slow_cold) | at least 10 mS | whole circuit, schematic with the divider and switch quad extracted |
-| Divider periods not one-hot, last 16 LO periods | 0 | 0 (every corner) | 0 | whole circuit, schematic with the divider and switch quad extracted |
-| Receive power | 29.5 mW | 48.2 mW at fast_hot (no limit there) | at most 32 mW at tt | whole circuit, schematic with the divider and switch quad extracted |
-| Power-down supply current, LO driven | | 3.72 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit, schematic |
-| DSB noise figure at 2 MHz (.noise estimate) | 2.70 dB | 3.61 dB (slow_hot) | at most 7 dB | LNTA and held-on switch with TIAs, baseband impedance measured in a running lo_core |
-| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -2.81 to +2.86 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, schematic with the divider and switch quad extracted, missed; 200 samples read -4.22 to +4.45 deg (`make iq-phase-200`) |
-| Differential phase margin, lowest loop, both loads | 68.2 deg | 65.4 deg (fast_hot) | at least 45 deg | biquad, schematic |
-| Common-mode phase margin, lowest loop, both loads | 60.3 deg | 56.1 deg (fast_hot) | at least 45 deg | biquad, schematic |
-| Bias start-up to 95% | 27 ns | 43 ns (slow_hot) | at most 1000 ns | bias, schematic |
-| TIA start-up to 10 mV of vcm_bb | 210 ns | 406 ns (slow_cold) | at most 1000 ns | biquad, schematic |
+| Conversion gain, RF pins to I output at LO + 2 MHz | 34.40 dB | 32.95 dB (slow_cold) | at least 28 dB | model from block benches |
+| Gain spread over the corners | | 1.68 dB | at most 3 dB | model from block benches |
+| Wake-up, release of pd to the I/Q envelope within 1 dB | 0.91 us | 0.91 us (fs_cold) | at most 2 us | model, sequencer slots and block start-ups |
+| Conversion transconductance Gc, tone at the LO | 33.6 mS | 26.1 mS (slow_cold) | at least 10 mS | whole circuit |
+| Model Gc against the whole circuit | +0.02 dB | +0.10 dB (slow_cold) | within 1 dB | frontend bench, block analyses in the same run |
+| Divider periods not one-hot, last 16 LO periods | 0 | 0 (every corner) | 0 | whole circuit |
+| Receive power | 29.5 mW | 48.2 mW at fast_hot (no limit there) | at most 32 mW at tt | whole circuit |
+| Power-down supply current, LO driven | | 3.72 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit |
+| DSB noise figure at 2 MHz (.noise estimate) | 2.70 dB | 3.61 dB (slow_hot) | at most 7 dB | LNTA and held-on switch with TIAs, baseband impedance from a running lo_core |
+| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -2.84 to +2.80 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, missed; 200 samples at slow_cold read -5.05 to +5.23 deg (`make iq-phase-200`) |
+| Differential phase margin, lowest loop, both loads | 68.2 deg | 65.4 deg (fast_hot) | at least 45 deg | biquad |
+| Common-mode phase margin, lowest loop, both loads | 60.3 deg | 56.1 deg (fast_hot) | at least 45 deg | biquad |
+| Bias start-up to 95%, after enable and after a slow supply ramp | 25 ns | 42 ns (slow_hot) | at most 1000 ns | bias with its vcm_bb load |
+| TIA start-up to 10 mV of vcm_bb | 210 ns | 406 ns (slow_cold) | at most 1000 ns | biquad |
+| Sequencer testbench failures, unknown outputs | 0, 0 | | 0 | RTL in Icarus |
+| Sequencer slack, slow and fast corner, 5% derate; routing violations | | 0.402 and 0.141 ns; 0 | at least 0; 0 | routed sequencer |
 | Divider periods not one-hot, drawn core | 0 | 0 (every core corner) | 0 | lo_core with the divider and switch quad extracted |
-| S11 across the band (stretch) | | -12.2 dB (slow_cold) | at most -10 dB | balun and LNTA, schematic |
-| Conversion gain, gain spread, wake-up, model agreement, image rejection | | | | not built (model) |
+| S11 across the band (stretch) | | -12.2 dB (slow_cold) | at most -10 dB | balun and LNTA |
+| Image rejection, 30 samples (stretch) | 30.8 to 55.5 dB | | at least 35 dB | model, missed on 6 of 30 samples |
 
-The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.04 dB and 0.004% at every corner. Without a row it also prints, at the switch threshold of each corner's own vcm_bb (vcm_bb + 0.45 V), the gate dead time, the gate overlap and the on-time of each gate:
+Every figure except those of the drawn core, the model's and the sequencer's is from the schematic with the drawn divider and switch quad extracted. The whole circuit with the tone at LO + 2 MHz (`make lo-plus-2mhz`, `runs/lo_plus_2mhz_*.txt`) reads 34.41 dB at tt and 32.82 dB at slow_cold against the model's 34.40 and 32.95 dB, with an I/Q phase error of -0.02 and -0.22 deg; its Q over I gain imbalance of 0.15 dB at slow_cold is not in the model (case D14).
 
-| Corner | Dead time | Overlap | On-time, % of the LO period |
-|---|---|---|---|
-| tt | 0 | 14.2 ps | 28.0 |
-| slow_cold | 0 | 7.9 ps | 26.0 to 26.4 |
-| slow_hot | 0 | 8.6 ps | 26.6 to 26.8 |
-| fast_hot | 0 | 12.9 ps | 27.7 |
-| fs_cold | 0 | 10.5 ps | 27.2 to 27.3 |
+The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.04 dB and 0.004% at every corner. Without a row it also prints, at the switch threshold of each corner's own vcm_bb (vcm_bb + 0.45 V), the gate dead time and overlap:
+
+| Corner | Dead time | Overlap |
+|---|---|---|
+| tt | 0 | 14.2 ps |
+| slow_cold | 0 | 7.6 ps |
+| slow_hot | 0 | 8.7 ps |
+| fast_hot | 0 | 12.9 ps |
+| fs_cold | 0 | 10.6 ps |
 
 Against the vg pin, `make vg-sweep` (`runs/vg_sweep.txt`, schematic with the divider and switch quad extracted) reads:
 
@@ -62,13 +70,15 @@ Against the vg pin, `make vg-sweep` (`runs/vg_sweep.txt`, schematic with the div
 
 Only 0.45 and 0.55 V keep both corners free of dead time and within 20 ps of overlap; a higher vg buys Gc with overlap and noise. Power moves by less than 0.2% over the sweep.
 
-The I/Q row, the LO chain's start and idle states, the frontend bench's run time, the model and the sequencer are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is printed at the five corners by `make lnta`.
+The I/Q row, the LO chain's start and idle states and the frontend bench's run time are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is printed at the five corners by `make lnta`.
 
-The CI run took 27 minutes on 8 cores, with two runs of `make vg-sweep` sharing the machine throughout. Its benches took 184 CPU minutes: the frontend bench 10 to 17 minutes a corner (tt 15, fast_hot 17), the noise bench 8 to 12 minutes a corner, and each of the 30 I/Q samples 1.9 minutes. The frontend bench's step control is compared with a forced 2 ps step in the note on the frontend step control; at slow_cold it reads the gate overlap 1.0 ps higher than the forced step (7.9 against 6.9 ps).
+The CI run on d8b31b0 took 42 minutes on 8 cores, with a fresh-clone run of `make` sharing one core for its first 25 minutes. Its benches took 195 CPU minutes (`python -m nonquad.cputime`): the frontend bench 10.4 to 17.9 minutes a corner, the noise bench 9.5 minutes a corner on average, the model bench 2 minutes a corner, each of the 30 I/Q samples 0.7 minutes and each of the 30 image-rejection samples 1.3 minutes; the planted faults' reruns come on top. The frontend bench's step control is compared with a forced 2 ps step in the note on the frontend step control.
+
+![Conversion gain against baseband frequency](doc/figures/gain_corners.png)
 
 ![LO phases at tt](doc/figures/lo_phases_tt.png)
 
-The divider outputs and switch gates at tt above come from the frontend bench's record of the same CI run, drawn by `python -m nonquad.plots` (the drawn divider and switch quad extracted, the rest schematic).
+The plots above and in the datasheet are drawn by `python -m nonquad.plots` from the records of the same CI run and of `make lo-plus-2mhz`; the divider outputs and switch gates at tt come from the frontend bench's record (the drawn divider and switch quad extracted, the rest schematic).
 
 ## Ports
 

@@ -18,7 +18,7 @@ The macro (`nonquad_macro`) contains the analog top (`circuits/nonquad.spice`) a
 | bb_qp, bb_qn | output | Q baseband, differential |
 | pd | input | power-down, active high, asserted asynchronously |
 | clk | input | 26 MHz sequencer clock |
-| ready | output | a timer that rises 10 clock cycles after en_lo, whatever the state of the analog blocks |
+| ready | output | a timer that rises 8 clock cycles after en_lo, whatever the state of the analog blocks |
 
 ## Operating conditions
 
@@ -58,19 +58,18 @@ The slot counts are set in the RTL, and the Sequence section of Power-up sequenc
 
 ## Supply current
 
-The frontend testbench runs the whole circuit on transistors, with the drawn divider and switch quad extracted and the other blocks from their schematics, and prints the current of each block's supply branch. The figures below are from its runs at vg = 0.45 V in the record of `make vg-sweep` (`runs/vg_sweep.txt`). Receive power is taken at the vdda pin.
+The frontend testbench runs the whole circuit on transistors, with the drawn divider and switch quad extracted and the other blocks from their schematics, and prints the current of each block's supply branch. The figures below are from the clean-clone CI run on commit d8b31b0, at vg = 0.45 V. Receive power is taken at the vdda pin, through the package feed.
 
-| Block | tt (mA) | slow_cold (mA) |
-|---|---|---|
-| bias | 0.333 | 0.202 |
-| LNTA | 6.18 | 3.22 |
-| lo_core (LO input, divider, drivers) | 10.37 | 6.61 |
-| TIA, I | 3.93 | 2.24 |
-| TIA, Q | 3.93 | 2.24 |
-| Total | 24.74 | 14.51 |
-| Receive power | 29.5 mW | 15.6 mW |
+| Block | tt (mA) | slow_cold (mA) | slow_hot (mA) | fast_hot (mA) | fs_cold (mA) |
+|---|---|---|---|---|---|
+| bias | 0.333 | 0.202 | 0.288 | 0.493 | 0.250 |
+| LNTA | 6.18 | 3.22 | 4.54 | 10.08 | 4.49 |
+| lo_core (LO input, divider, drivers) | 10.37 | 6.61 | 7.12 | 14.21 | 8.06 |
+| TIA, I | 3.93 | 2.24 | 3.45 | 6.02 | 2.74 |
+| TIA, Q | 3.93 | 2.24 | 3.46 | 6.02 | 2.74 |
+| Receive power | 29.5 mW | 15.6 mW | 20.3 mW | 48.2 mW | 19.6 mW |
 
-The receive power must be at most 32 mW at tt. The clean-clone CI run on commit 1c970de read 29.5 mW at tt and 48.2 mW at fast_hot, where no limit applies. In power-down, with the LO still driven, the same run read 3.72 uA from vdda at fast_hot, against at most 10 uA there.
+The receive power must be at most 32 mW at tt. In power-down, with the LO still driven, the same run read 3.72 uA from vdda at fast_hot, against at most 10 uA there. The sequencer's supply vddd is not in these figures.
 
 ## Results
 
@@ -87,7 +86,7 @@ The plots are drawn by `python -m nonquad.plots RUN_FOLDER doc/figures`, from th
 | `vg_sweep.png` | Gc and noise figure against vg at tt and slow_cold | `runs/vg_sweep.txt` |
 | `core_layout.png` | the drawn switch quad and divider | `klayout -zz -r doc/figures/core_layout.py` after `make layout` |
 
-Until a whole sign-off run holds the model testbench, `lo_phases_tt.png` is the one drawn from the clean-clone CI run on commit 1c970de, and the conversion gain, noise and I/Q plots are not drawn.
+The plots below were drawn from the clean-clone CI run on commit d8b31b0 and from `runs/lo_plus_2mhz_*.txt`, `runs/iq_phase_200_*.txt` and `runs/vg_sweep.txt`, and the results tables from the same run.
 
 ![Conversion gain against baseband frequency](figures/gain_corners.png)
 
@@ -103,29 +102,29 @@ Until a whole sign-off run holds the model testbench, `lo_phases_tt.png` is the 
 
 ## Tank detuning
 
-The LNTA's LC load is tuned by a fixed capacitor. At tt the tank resonates at 2156 MHz, 16 MHz above the 2140 MHz LO of the testbenches, and it moves with the process and temperature corners. Seen from the switches, the LNTA is a Norton source whose current divides between its own output impedance and the switched network's RF input impedance, so a detuned tank both lowers the share that reaches the switches and rotates the RF node.
+The LNTA's LC load is tuned by a fixed capacitor, and its resonance moves with the process and temperature corners. Seen from the switches, the LNTA is a Norton source whose current divides between its own output impedance (the tank in series with Cc) and the switched network's RF input impedance, so a detuned tank both lowers the share that reaches the switches and rotates the RF node. The model's block benches read at 2140 MHz:
 
-| Corner | Tank resonance | LNTA output impedance at 2140 MHz | Gc, tone at the LO |
-|---|---|---|---|
-| tt | 2156 MHz | 739 + j53 ohm | 33.6 mS |
-| slow_cold | 2073 MHz | 591 - j378 ohm | 26.1 mS |
-| fast_hot | 2252 MHz | 451 + j308 ohm | |
+| Corner | LNTA output impedance | Share into the network | Model Gc | Gain at LO + 2 MHz |
+|---|---|---|---|---|
+| tt | 739 - j58 ohm | 0.891 | 33.3 mS | 34.40 dB |
+| slow_cold | 504 - j407 ohm | 0.822 | 25.9 mS | 32.95 dB |
+| slow_hot | 476 - j393 ohm | 0.821 | 27.2 mS | 33.44 dB |
+| fast_hot | 508 + j279 ohm | 0.898 | 37.5 mS | 34.63 dB |
+| fs_cold | 757 - j40 ohm | 0.881 | 31.2 mS | 33.82 dB |
 
-The output impedances are those of the LNTA block on its schematic at its Cc outputs. The tt figure is the frontend testbench's LNTA copy in `signoff sim` run `build/signoff/lead-fe-short`. The slow_cold and fast_hot figures and the resonance frequencies were read on the LNTA block in runs that left no record in the project, and the model figures table of the results replaces them with the model testbench's own at each refresh. The Gc figures are the whole circuit's in the clean-clone CI run on commit 1c970de, and slow_cold is the lowest corner.
-
-Gc falls by 2.2 dB from tt to slow_cold. The smaller and capacitive output impedance at slow_cold is one part of that fall, and the whole-circuit figure alone can't separate it from the other corner effects. The model's RF division at each corner does, and it bears directly on the conversion gain's minimum of 28 dB and its spread of at most 3 dB across the corners. The tank is neither centred at 2140 MHz nor trimmed, which is left for a later revision.
+The figures are the model bench's in the clean-clone CI run on commit d8b31b0 (schematic with the drawn divider and switch quad extracted), the output impedance with the 30 fF wire loads of the analog top. At tt the tank resonates just below 2140 MHz with those loads. At the slow corners its impedance turns capacitive and the share into the network falls by about 8%, which with the slower switches costs 1.45 dB of gain at slow_cold against tt. The gain stays 4.95 dB above its 28 dB limit there, and the spread over the corners is 1.68 dB against at most 3 dB. The tank is neither centred at 2140 MHz nor trimmed, which is left for a later revision.
 
 ## I/Q phase error
 
-The I/Q phase error is taken at the rising edges of the four switch gates, untrimmed, and the specification bounds it to 1.5 degrees at 3 sigma of 30 fixed-seed mismatch samples. The row is not met. In the clean-clone CI run on commit 1c970de, the 30 samples at tt read -2.81 to +2.86 degrees (schematic, with the drawn divider and switch quad extracted), which is the third recorded attempt. Longer runs of 200 samples (`make iq-phase-200`, same netlists) read wider, because the row's 30 seeds are a narrow draw.
+The I/Q phase error is taken at the rising edges of the four switch gates, untrimmed, and the specification bounds it to 1.5 degrees at 3 sigma of 30 fixed-seed mismatch samples. The row is not met. In the clean-clone CI run on commit d8b31b0, with the gate bias started settled, the 30 samples at tt read -2.84 to +2.80 degrees (schematic, with the drawn divider and switch quad extracted), which is the third recorded attempt. Longer runs of 200 samples (`make iq-phase-200`, same netlists) read wider, because the row's 30 seeds are a narrow draw.
 
-| Corner | Samples | Sigma | 3 sigma range |
-|---|---|---|---|
-| tt | 200 | 1.445 deg | -4.22 to +4.45 deg |
-| slow_cold | 200 | 2.087 deg | -6.40 to +6.12 deg |
-| fs_cold | 200 | 1.515 deg | -4.47 to +4.62 deg |
+| Corner | Samples | Sigma | 3 sigma range | Start |
+|---|---|---|---|---|
+| tt | 200 | 1.445 deg | -4.22 to +4.45 deg | before the gate bias settled |
+| slow_cold | 200 | 1.713 deg | -5.05 to +5.23 deg | gate bias settled |
+| fs_cold | 200 | 1.515 deg | -4.47 to +4.62 deg | before the gate bias settled |
 
-Every sample was one-hot. At tt the variance is spread over lo_input and the four driver stages, 16 to 30% each, with the divider at 3%, so no single stage can be sized to meet the row, and 1.5 degrees needs about eight times less variance. At slow_cold 90 of the 200 seeds show dead time between the gates, up to 19 ps, in a testbench that reads before the gate bias has settled. The note on the I/Q phase variance by stage gives the split and its method.
+Every sample was one-hot. At tt the variance is spread over lo_input and the four driver stages, 16 to 30% each, with the divider at 3%. Most of it comes from the one length deviation that the kit draws for each device instance, whatever its width, in the driver stages that decide the gates' rising edges (case S1 of the design review), so the LO chain is to be rebuilt with those edges decided by strong devices and its fingers drawn as separate instances. At slow_cold 104 of the 200 seeds show dead time between the gates, up to 19.1 ps, with the gate bias started settled. The note on the I/Q phase variance by stage gives the split and its method.
 
 ## Open items
 
@@ -134,7 +133,7 @@ Every sample was one-hot. At tt the variance is spread over lo_input and the fou
 | Item | State |
 |---|---|
 | I/Q phase error | missed at tt, and in the 200-sample runs at tt, slow_cold and fs_cold |
-| Conversion gain, gain spread, wake-up, model agreement, image rejection | figures of the model, open until its testbench prints them in a sign-off run |
+| Image rejection (stretch) | 30.8 to 55.5 dB over the 30 samples at tt, 6 of them below 35 dB, from the gate edges' I/Q error |
 | LO release | CK and CKB are both low for 5.0 ns at tt, 8.2 ns at slow_cold and 5.5 ns at fs_cold after en_lo rises (`runs/lo_states.txt`) |
 | lo_core with no LO | CK and CKB sit 34 to 376 mV inside the rails and lo_core draws 1.8 to 10.6 mA (`runs/lo_states.txt`) |
 | Tank | neither centred nor trimmed |
