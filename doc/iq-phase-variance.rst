@@ -207,3 +207,10 @@ The third attempt therefore did not narrow the spread as its 30-sample figure sh
 
 The same run at slow_cold and fs_cold (``runs/iq_phase_200_slow_cold.txt``, ``runs/iq_phase_200_fs_cold.txt``) read a sigma of 2.09 degrees (3 sigma -6.40 to +6.12) and 1.52 degrees (-4.47 to +4.62), every seed one-hot. At fs_cold the split is like tt's, with the second driver stage largest (39%). At slow_cold the fourth driver stage reads 59% and the gate coupling -75%, because in 90 of the 200 seeds some hand-over has dead time (up to 19 ps) and the gate edges there are slow and wide apart; the note's stage shares are least telling at that corner.
 
+
+Settled gate bias
+-----------------
+
+The ``iq_phase`` bench used to read the gates before their bias had settled (case S3 of the design review). It now starts the gate bias settled, and the same 30 seeds of the row at tt read 3 sigma -2.84 to +2.80 degrees in the clean-clone CI run on commit d8b31b0, against -2.81 to +2.86 before. At slow_cold the 200-seed run was repeated with the settled start (``runs/iq_phase_200_slow_cold.txt``): sigma 1.71 degrees, 3 sigma -5.05 to +5.23 degrees, every seed one-hot, and 104 of the 200 seeds with gate dead time at some hand-over, up to 19.1 ps. At each seed's tightest hand-over the overlap averages -0.9 ps with a sigma of 5.2 ps. The tt and fs_cold records above were taken with the old start and have not been repeated.
+
+Case S1 of the design review traces most of the spread to the one length deviation that the kit draws for each device instance, whatever its width or finger count, in the weak devices that decide the gates' rising edges. Gate area does not reduce that term, which is why the estimate above of eight times the gate area on every stage is not the way forward; the LO chain is to be rebuilt with its edges decided by strong devices and its fingers written as separate instances.
