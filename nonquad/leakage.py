@@ -132,18 +132,9 @@ def over_limit(table, limit=LIMIT):
                    if current > limit), reverse=True)
 
 
-def included(line, folder):
-    """The file that an .include line of the stimulus names, made absolute
-    from the stimulus's folder, or None for any other line."""
-    words = line.split()
-    if len(words) == 2 and words[0].lower() == ".include":
-        return (Path(folder) / words[1]).resolve()
-    return None
-
-
 def own_includes(stimulus, folder):
     """Files that the stimulus deck includes, relative to its folder."""
-    paths = [path for path in (included(line, folder) for line in stimulus.splitlines()) if path]
+    paths = [path for path in (probes.included(line, folder) for line in stimulus.splitlines()) if path]
     for path in paths:
         if not path.is_file():
             raise LeakageError(f"stimulus includes a missing file {path.name}")
@@ -162,7 +153,7 @@ def deck(stimulus, header, netlist, root, devices, folder="."):
     includes += [f".include {Path(root) / part}" for part in BENCH_PARTS]
     out = [title, *includes]
     for line in body:
-        path = included(line, folder)
+        path = probes.included(line, folder)
         if path:
             line = f".include {path}"
         if line.strip().lower() == ".endc":

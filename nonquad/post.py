@@ -149,11 +149,12 @@ def model_gc(time, columns, gc, begin, end):
     conversion = gc * abs(pins) / abs(i_rf)
 
     gm_pin = 2 * loop_gm
-    i_rf_model = norton_current(gm_pin, 1.0) * rf_division(z_out, z_rf)
+    division = rf_division(z_out, z_rf)
+    i_rf_model = norton_current(gm_pin, 1.0) * division
     gc_model = abs(converted_current(i_rf_model, conversion))
     return {"norton_gm_ms": 1e3 * abs(gm_pin), "zout_re_ohm": z_out.real,
             "zout_im_ohm": z_out.imag, "z_rf_re_ohm": z_rf.real, "z_rf_im_ohm": z_rf.imag,
-            "rf_division": abs(rf_division(z_out, z_rf)),
+            "rf_division": abs(division),
             "conversion": conversion, "gc_model_ms": 1e3 * gc_model,
             "gc_model_error_db": 20 * math.log10(gc_model / gc)}
 

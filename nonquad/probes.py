@@ -105,18 +105,20 @@ def expand(stimulus, folder, out_folder):
     lines = deck.splitlines()
     for subcircuit, wanted in sorted(by_subcircuit.items()):
         defining = [index for index, line in enumerate(lines)
-                    if _include(line, folder) and _defines(_include(line, folder), subcircuit)]
+                    if included(line, folder) and _defines(included(line, folder), subcircuit)]
         if len(defining) != 1:
             raise ProbeError(f"{len(defining)} included files define {subcircuit}, not one")
         index = defining[0]
-        source = _include(lines[index], folder)
+        source = included(lines[index], folder)
         copy = Path(out_folder) / f"{source.stem}.probed.spice"
         copy.write_text(probed_copy(source.read_text(), subcircuit, sorted(wanted)))
         lines[index] = f".include {copy}"
     return "\n".join(lines) + "\n"
 
 
-def _include(line, folder):
+def included(line, folder):
+    """The file that an .include line names, made absolute from the deck's
+    folder, or None for any other line."""
     words = line.split()
     if len(words) == 2 and words[0].lower() == ".include":
         return (Path(folder) / words[1]).resolve()
