@@ -3,8 +3,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-LO_CORNERS := tt_4p22 tt_4p34 slow_cold_4p34 fs_cold_4p22 fs_cold_4p34 \
-	sf_cold_4p22 sf_cold_4p34 sf_hot_4p22 sf_hot_4p34
+LO_CORNERS := tt_4p22 tt_4p34 slow_cold_4p34 slow_cold_1p04_4p22 slow_cold_1p04_4p34 \
+	fs_cold_4p22 fs_cold_4p34 sf_cold_4p22 sf_cold_4p34 sf_hot_4p22 sf_hot_4p34
 
 .PHONY: all venv test check lnta cases layout lo-corners iq-phase-200 crossed-corners noise-impedance power-down-devices lo-states vg-sweep sequencer-spice lo-plus-2mhz clean
 
@@ -40,7 +40,7 @@ lnta: venv
 cases: venv
 	$(PY) tests/cases/make_cases.py
 
-# drawn divider and switch quad, written to build/layout by KLayout's Python
+# drawn LO chain and switch quad, written to build/layout by KLayout's Python
 PYTHON_EXE ?= python3
 
 layout:
@@ -72,7 +72,7 @@ iq-phase-200: venv
 			--out build/signoff/iq200_{} > build/iq200_{}.log 2>&1; echo $$? > build/iq200_{}.status'
 	@status=0; for corner in $(IQ_200_CORNERS); do \
 		record=runs/iq_phase_200_$$corner.txt; \
-		echo "# iq_phase error_deg over 200 fixed-seed samples at $$corner, schematic with the drawn divider and switch quad extracted, written by make iq-phase-200" > $$record; \
+		echo "# iq_phase error_deg over 200 fixed-seed samples at $$corner, whole LO chain and switch quad drawn and extracted, the rest schematic, written by make iq-phase-200" > $$record; \
 		line=$$($(PY) -m nonquad.stages --summary build/signoff/iq200_$$corner/spec/iq_phase 200 1.5 2>&1); \
 		echo "iq_phase_200 $$corner: $$line signoff_status=$$(cat build/iq200_$$corner.status)" >> $$record; \
 		$(PY) -m nonquad.stages build/signoff/iq200_$$corner/spec/iq_phase 2>&1 | sed 's/^/# /' >> $$record; \
@@ -102,7 +102,7 @@ NOISE_IMPEDANCE_CORNERS := tt slow_cold slow_hot
 
 noise-impedance: venv
 	@mkdir -p runs
-	@echo "# injection and noise bench, schematic with the drawn divider and switch quad extracted, written by make noise-impedance" > runs/noise_impedance.txt
+	@echo "# injection and noise bench, schematic with the drawn LO chain and switch quad extracted, written by make noise-impedance" > runs/noise_impedance.txt
 	@status=0; signoff sim benches/sweeps/noise_impedance.toml injection noise \
 		--corner $$(echo $(NOISE_IMPEDANCE_CORNERS) | tr ' ' ',') \
 		--out build/signoff/nz_impedance > build/nz_impedance.log 2>&1 || status=$$?; \
@@ -153,7 +153,7 @@ vg-sweep: venv
 	@mkdir -p runs
 	@status=0; signoff sim signoff/nonquad.toml frontend noise --corner tt,slow_cold \
 		--at vgate=$(VG_VALUES) -j $(VG_JOBS) --out build/signoff/vg_sweep > build/vg_sweep.log 2>&1 || status=$$?; \
-	{ echo "# frontend and noise against vg, schematic with the drawn divider and switch quad extracted, written by make vg-sweep"; \
+	{ echo "# frontend and noise against vg, schematic with the drawn LO chain and switch quad extracted, written by make vg-sweep"; \
 		echo "# signoff sim exit status $$status"; \
 		grep -E '^(frontend|noise) ' build/vg_sweep.log | sort; echo; \
 		grep -E '^row ' build/vg_sweep.log; \

@@ -4,8 +4,6 @@ lo_core switch gate edges into the tia inputs
 
 * levels above the drawn blocks and the bench parts
 .include ../circuits/lo_core.spice
-.include ../circuits/lo_input.spice
-.include ../circuits/lo_driver.spice
 .include ../circuits/bias.spice
 .include ../circuits/gate_bias.spice
 .include parts/supply.spice
@@ -59,7 +57,7 @@ xdut vdda_lo 0 en lo_p lo_n vg rf_p rf_n bb_ip bb_in bb_qp bb_qn lo_core
 + ic_s2_in=0 ic_s2_qn=0
 .param ic_s3_ip={vdd} ic_s3_qp=0 ic_s3_in={vdd} ic_s3_qn={vdd} ic_drv_ip=0 ic_drv_qp={vdd}
 + ic_drv_in=0 ic_drv_qn=0
-.param ic_a_p=0.5 ic_a_n=0.5 ic_b_p=0.5 ic_b_n=0.5 ic_vddl={vdd} ic_lo_p=0 ic_lo_n=0
+.param ic_a_p=0.5 ic_a_n=0.5 ic_b_p=0.5 ic_b_n=0.5 ic_c_p={vdd} ic_c_n=0 ic_vddl={vdd} ic_lo_p=0 ic_lo_n=0
 .param ic_g_ip={vgate} ic_g_qp={vgate} ic_g_in={vgate} ic_g_qn={vgate} ic_vg={vgate}
 + ic_vdda={vdd}
 .csparam lo_period={1/fin}
@@ -74,7 +72,8 @@ xdut vdda_lo 0 en lo_p lo_n vg rf_p rf_n bb_ip bb_in bb_qp bb_qn lo_core
 + v(xdut.drv_ip)={ic_drv_ip} v(xdut.drv_qp)={ic_drv_qp} v(xdut.drv_in)={ic_drv_in}
 + v(xdut.drv_qn)={ic_drv_qn}
 .ic v(xdut.xinput.a_p)={ic_a_p} v(xdut.xinput.a_n)={ic_a_n} v(xdut.xinput.b_p)={ic_b_p}
-+ v(xdut.xinput.b_n)={ic_b_n} v(xdut.vddl)={ic_vddl} v(lo_p)={ic_lo_p} v(lo_n)={ic_lo_n}
++ v(xdut.xinput.b_n)={ic_b_n} v(xdut.xinput.c_p)={ic_c_p} v(xdut.xinput.c_n)={ic_c_n}
++ v(xdut.vddl)={ic_vddl} v(lo_p)={ic_lo_p} v(lo_n)={ic_lo_n}
 .ic v(xdut.xswitch.g_ip)={ic_g_ip} v(xdut.xswitch.g_qp)={ic_g_qp}
 + v(xdut.xswitch.g_in)={ic_g_in} v(xdut.xswitch.g_qn)={ic_g_qn} v(vg)={ic_vg}
 + v(vdda)={ic_vdda}
@@ -96,7 +95,7 @@ set vcm_op = "$&vcm_op"
 
 * first run: settled gate bias, input stage self-bias and supply from the
 * operating point, and the gates at the bias less their share of a mean drive of
-* about 24% through a coupling ratio of about 0.9
+* about 35% through a coupling ratio of about 0.9
 let vg_op = v(vg)
 set vg_op = "$&vg_op"
 alterparam ic_vg = $vg_op
@@ -109,16 +108,16 @@ foreach node a_p a_n b_p b_n
   alterparam ic_$node = $&level
 end
 let drive = 0.9 * v(vdda)
-let level = vg_op + 0.76 * drive
+let level = vg_op + 0.65 * drive
 alterparam ic_g_qp = $&level
-let level = vg_op - 0.24 * drive
+let level = vg_op - 0.35 * drive
 foreach phase ip in qn
   alterparam ic_g_$phase = $&level
 end
 destroy all
 
-* two short runs, 34 and 13 lo periods, each stopped at a rising lo zero crossing
-foreach periods 34 13
+* three short runs, 34, 13 and 13 lo periods, each stopped at a rising lo zero crossing
+foreach periods 34 13 13
   reset
   alter vcm dc = $vcm_op
   save v(xdut.ck) v(xdut.ckb) v(xdut.div_ip) v(xdut.div_qp) v(xdut.div_in) v(xdut.div_qn)
@@ -126,7 +125,8 @@ foreach periods 34 13
 + v(xdut.xdriver.s2_ip) v(xdut.xdriver.s2_qp) v(xdut.xdriver.s2_in) v(xdut.xdriver.s2_qn)
 + v(xdut.xdriver.s3_ip) v(xdut.xdriver.s3_qp) v(xdut.xdriver.s3_in) v(xdut.xdriver.s3_qn)
 + v(xdut.drv_ip) v(xdut.drv_qp) v(xdut.drv_in) v(xdut.drv_qn) v(xdut.xinput.a_p)
-+ v(xdut.xinput.a_n) v(xdut.xinput.b_p) v(xdut.xinput.b_n) v(xdut.vddl) v(lo_p) v(lo_n)
++ v(xdut.xinput.a_n) v(xdut.xinput.b_p) v(xdut.xinput.b_n) v(xdut.xinput.c_p) v(xdut.xinput.c_n)
++ v(xdut.vddl) v(lo_p) v(lo_n)
 + v(xdut.xswitch.g_ip) v(xdut.xswitch.g_qp) v(xdut.xswitch.g_in) v(xdut.xswitch.g_qn) v(vg)
 + v(vdda)
   * 234 points a lo period, so that a mean over whole periods is exact
@@ -145,7 +145,7 @@ foreach periods 34 13
     let level = v(xdut.xdriver.$node)[stop]
     alterparam ic_$node = $&level
   end
-  foreach node a_p a_n b_p b_n
+  foreach node a_p a_n b_p b_n c_p c_n
     let level = v(xdut.xinput.$node)[stop]
     alterparam ic_$node = $&level
   end
@@ -179,7 +179,7 @@ save v(vdda) v(vcm_bb) v(vg) vmeter_lo#branch v(xdut.ck) v(xdut.ckb)
 * trapezoidal steps held at 2 ps: against gear at 1 ps (0.5 ps at slow_cold) they move a
 * sample's error by under 0.03 deg. Under a 5 ps ceiling the truncation error never
 * shortened the step, which sat at the ceiling, and the error moved by 0.4 deg at slow_cold.
-tran 1p 10n 2n 2p
+tran 1p 10n 1.5n 2p
 linearize
 let vdda = v(vdda)
 let vcm = v(vcm_bb)

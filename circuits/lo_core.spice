@@ -35,22 +35,12 @@ xdamp_4 vdda damp_4 vss rppd w=20u l=1u
 xdecap_vdda_4 damp_4 vss cap_cmim w=80u l=80u
 
 * chain
-xinput vdda vddl vss en hold hold_late lo_p lo_n ck ckb lo_input
+xinput vdda vddl vss hold hold_late lo_p lo_n ck ckb lo_input
 xdivider vdda vss hold hold_late ck ckb div_ip div_qp div_in div_qn divider
 xdriver vdda vss div_ip div_qp div_in div_qn drv_ip drv_qp drv_in drv_qn lo_driver
 xswitch rf_p rf_n bb_ip bb_in bb_qp bb_qn drv_ip drv_qp drv_in drv_qn vg vg vg vg vss switch_quad
 
 * wire
-cwire_ck ck vss 10f
-cwire_ckb ckb vss 10f
-cwire_div_ip div_ip vss 5f
-cwire_div_qp div_qp vss 5f
-cwire_div_in div_in vss 5f
-cwire_div_qn div_qn vss 5f
-cwire_drv_ip drv_ip vss 20f
-cwire_drv_qp drv_qp vss 20f
-cwire_drv_in drv_in vss 20f
-cwire_drv_qn drv_qn vss 20f
 cwire_vddl vddl vss 20f
 
 .ends lo_core

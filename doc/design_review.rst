@@ -156,13 +156,13 @@ The plan was reviewed twice before design, the first landing once after it (case
    * - S1
      - The I/Q spread was put down to gate area, but the kit draws one length deviation of 2 nm sigma for each device instance whatever its width or fingers. At tt one length sigma on the second driver stage's PMOS moves the error by -0.42 deg, on the last stage's PMOS by -0.27, and one threshold sigma on the first stage's NMOS by -0.24; over the four phases these give 1.12 of the 1.445 deg sigma.
      - high
-     - None yet. The rebuild of lo_input and lo_driver with edges decided by strong devices, fingers written as the extraction sees them, and both blocks drawn is the next work; the row stays in ``signoff/pending``.
-     - ``iq_phase`` on its 30 seeds, ``make iq-phase-200`` (``runs/iq_phase_200_*.txt``).
+     - lo_input and lo_driver were rebuilt and drawn. Every device that times an edge is written with its fingers as separate instances, as Magic writes them; the driver stages are balanced, so no weak device starts a gate's rising edge; the first driver stage has 8 fingers of 1 um a device, because its threshold times the edge on the divider's slow rise. Both blocks are cells of ``signoff/core.toml`` and have layout keys in ``signoff/nonquad.toml``, so the row is judged on the whole LO chain extracted. Eight seeds at tt read a sigma of 0.81 deg, with the driver stages at 0.10 to 0.24 deg each; the row is still missed (fourth attempt, the note on the I/Q phase variance).
+     - ``iq_phase`` on its 30 seeds in ``signoff/nonquad.toml`` and ``signoff/core.toml``; the 200-seed records were not repeated on this chain (pending).
    * - S2
      - The LO chain has no margin at slow_cold: a variant with edges about 3% slower lost every gate pulse there, and 90 of 200 mismatch seeds showed gate dead time.
      - high
-     - None yet, carried by the same rebuild; the overlap is to be bounded by the noise figure and by no dead time under mismatch rather than by a fixed number of picoseconds.
-     - ``make iq-phase-200`` at slow_cold, ``make lo-corners``.
+     - The rebuilt chain, extracted, is one-hot with no dead time at slow_cold (54.8 ps of overlap at the threshold), fs_cold (38.3 ps), fast_hot (29.7 ps) and tt (38.3 ps). The overlap is bounded by the noise figure and by dead time instead of 20 ps; the noise figure at slow_cold read 3.67 dB with 38.7% on-time. At slow_cold with vdda at 1.04 V the chain is not one-hot (case D18), and the 200-seed hand-over record at slow_cold was not repeated.
+     - ``make lo-corners`` (``runs/lo_corners.txt``, with 1.04 V at slow_cold), ``iq_phase`` at every corner, bench ``noise``.
    * - S4
      - The LNTA tank resonates at 2156 MHz at tt, about 2073 MHz at slow_cold and 2252 MHz at fast_hot, so at 2140 MHz its output impedance is reactive away from tt, and the reactive RF node rotates the up-converted baseband current into the other channel (37 to 42% of a current injected into the I TIA inputs leaves by Q at the slow corners). The ``lnta`` bench ends the LNTA in 25 ohm and cannot show it.
      - high
@@ -208,3 +208,28 @@ The plan was reviewed twice before design, the first landing once after it (case
      - medium
      - The fault now copies the coupling capacitor's 50 by 50 um into the tank capacitors (3.75 pF for 1.44 pF), a slip of copying the next line. The model bench then runs at every corner and reads 25.6 dB at slow_cold and 26.4 dB at slow_hot against 28. The network bench's settling check is kept as it is.
      - The faults check of ``signoff run signoff/nonquad.toml`` (fault ``tank_cap``); the patched copy run at the five corners.
+   * - D16
+     - Written one instance a finger, the two-stage input buffer lost the divider at slow_cold: its self-biased first stage has both devices near threshold at its trip point there, so it gave a gain of about 1.1 into the 24/48 um output stage and CK became a sine from 0.09 to 1.06 V.
+     - high
+     - Three inversions a side: the self-biased first stage, a light second stage (8/16 um) and a 10/20 um output stage on vdda; the cross-coupled pair was removed. With the rebuilt driver, lo_core draws 11.0 mA at tt against 10.4 before.
+     - ``iq_phase`` at every corner, ``make lo-corners``; the note on the LO chain written one instance a finger.
+   * - D17
+     - A driver leaning at every stage toward the device that starts the gate's rising edge widened the gate pulses to 46% of the LO period at tt and 57% at slow_cold (98 and 149 ps of overlap).
+     - medium
+     - Balanced driver stages; the pulse width comes from the divider and the gate bias.
+     - ``iq_phase`` (``on_time_*_pct``, ``overlap_ps``).
+   * - D18
+     - At slow_cold with vdda at 1.04 V the chain is not one-hot. The divider's winning output reaches about 0.83 V and the losing output of the active latch, held against its own pull-up, about 0.5 V, and the input buffer's CK and CKB lean low (both low for 17% of the period). Stronger first driver stages, 16 um regenerative devices, 18 um pull-ups and a second input stage with more NMOS each stopped the divider or left it dividing wrongly.
+     - high
+     - None yet (pending). A divider whose losing output is not held by a device ratio, or an input buffer with gain at slow_cold that does not depend on two stages' trip points agreeing, is the next step.
+     - ``make lo-corners`` (``slow_cold_1p04_*``), which exits 1 while the case is open.
+   * - D19
+     - With pulses on for 30 to 40% of the LO period the I/Q testbench's start, which set the gates' coupling charge for a mean drive of 24%, left a gate's mean 2 to 10 mV from vg at slow_cold after its two short runs, and the post stopped the bench.
+     - medium
+     - The first run assumes 35%, and a third short run of 13 LO periods was added; the gap read 0.08 mV at slow_cold.
+     - ``iq_phase`` (``gate_bias_gap_mv``) at every corner.
+   * - D20
+     - With no LO the three-stage input buffer leaves CK and CKB at mid-rail at tt, fast_hot and fs_cold (0.53 to 0.70 V), so the divider runs free, and both at vss at slow_cold and slow_hot, where the divider outputs stick between 0.3 and 1.0 V; lo_core draws 3.6 to 11.7 mA. After the release CK and CKB are both low for 16.1 ps at slow_cold against 10.3 ps in steady operation (the two-stage buffer gave 8.2 ns); tt and fs_cold meet the steady figure.
+     - medium
+     - None yet (pending). An offset of the first stage that holds CK and CKB high with no LO stopped the divider at slow_cold in every value tried.
+     - ``make lo-states`` (``runs/lo_states.txt``).

@@ -214,3 +214,41 @@ Settled gate bias
 The ``iq_phase`` bench used to read the gates before their bias had settled (case S3 of the design review). It now starts the gate bias settled, and the same 30 seeds of the row at tt read 3 sigma -2.84 to +2.80 degrees in the clean-clone CI run on commit d8b31b0, against -2.81 to +2.86 before. At slow_cold the 200-seed run was repeated with the settled start (``runs/iq_phase_200_slow_cold.txt``): sigma 1.71 degrees, 3 sigma -5.05 to +5.23 degrees, every seed one-hot, and 104 of the 200 seeds with gate dead time at some hand-over, up to 19.1 ps. At each seed's tightest hand-over the overlap averages -0.9 ps with a sigma of 5.2 ps. The tt and fs_cold records above were taken with the old start and have not been repeated.
 
 Case S1 of the design review traces most of the spread to the one length deviation that the kit draws for each device instance, whatever its width or finger count, in the weak devices that decide the gates' rising edges. Gate area does not reduce that term, which is why the estimate above of eight times the gate area on every stage is not the way forward; the LO chain is to be rebuilt with its edges decided by strong devices and its fingers written as separate instances.
+
+
+Fourth attempt: the rebuilt and drawn LO chain
+----------------------------------------------
+
+The fourth attempt rebuilt lo_input and lo_driver and drew both, so that the row is judged on the whole LO chain extracted (the note on the LO chain written one instance a finger gives the designs that failed on the way):
+
+- every device that times an edge is written with its fingers as separate instances, as the extraction writes them, so the kit's per-instance length deviation is averaged over 5 to 16 fingers;
+- the driver stages are balanced (NMOS and PMOS within 1 to 1.5 of each other), with no skewed stage between the divider and the gates, and the first stage, whose threshold times the edge on the divider's slow rise, is 8 fingers of 1 um for each device instead of 1.75 and 2.5 um in one instance;
+- lo_input has three inversions a side, a self-biased first stage, a light second stage that times the edge, and an output stage on vdda.
+
+Eight fixed seeds at tt on the whole chain extracted (``signoff sim signoff/core.toml iq_phase --corner tt --samples 8``) split as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Sigma, deg
+   * - lo_input
+     - 0.496
+   * - divider
+     - 0.355
+   * - driver stage 1
+     - 0.243
+   * - driver stage 2
+     - 0.104
+   * - driver stage 3
+     - 0.172
+   * - driver stage 4
+     - 0.235
+   * - gate coupling
+     - 0.127
+   * - total
+     - 0.808
+
+The driver stages that held most of the spread before (0.60 and 0.44 degrees for the second and third stages over 200 seeds) now read 0.10 to 0.24 degrees each. The same driver with the committed two-stage input buffer in one instance a device read a total sigma of 0.44 degrees on the same eight seeds, with lo_input at 0.61, so eight seeds are a rough guide only and the row's 30 seeds decide. The spread is now shared by every stage, lo_input and the divider holding the most, and a sigma of 0.5 degrees needs about 2.6 times less variance. The next levers are the second stage of lo_input, whose threshold against the first stage's self-bias sets the CK and CKB edges, and the divider, whose pull-ups and sense devices are four and two fingers.
+
+The 200-seed records were not repeated on this chain. A sample now takes about five minutes of CPU, so a corner of 200 seeds costs about 17 CPU hours, and the records in ``runs/`` remain those of the third attempt.

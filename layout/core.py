@@ -15,6 +15,25 @@ SWITCH = ("nmos", 40.0, 0.13, 8)
 CG = 32.0
 RB = (1.0, 12.5)
 
+# driver stages from the input, nmos then pmos: kind, finger width and length in um, fingers
+DRIVER = {
+    "a": (("nmos", 1.0, 0.13, 8), ("pmos", 1.0, 0.13, 8)),
+    "b": (("nmos", 1.0, 0.13, 6), ("pmos", 1.0, 0.13, 9)),
+    "c": (("nmos", 1.5, 0.13, 8), ("pmos", 1.5, 0.13, 12)),
+    "d": (("nmos", 2.0, 0.13, 12), ("pmos", 3.0, 0.13, 12)),
+}
+
+# input buffer, one side: stages by input net as in DRIVER, the hold switch, then the coupling
+# capacitor's side and the feedback resistor's width and length in um
+INPUT = {
+    "a": (("nmos", 3.0, 0.13, 8), ("pmos", 3.0, 0.13, 16)),
+    "b": (("nmos", 1.0, 0.13, 8), ("pmos", 1.0, 0.13, 16)),
+    "c": (("nmos", 2.0, 0.13, 5), ("pmos", 2.0, 0.13, 10)),
+    "hold": ("nmos", 0.3, 0.13, 1),
+    "cap": 25.0,
+    "feedback": (0.5, 19.0),
+}
+
 PHASES = ("ip", "qp", "qn", "in")
 
 kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -32,6 +51,7 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 layout = db.Layout()
 layout.dbu = 0.001
 footprints = {}
+drains = {}
 
 
 def layer(name):
@@ -42,11 +62,11 @@ def box(cell, name, left, bottom, right, top):
     cell.shapes(layer(name)).insert(db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
 
 
-def via(cell, x, y, lower, upper, bare=()):
+def via(cell, x, y, lower, upper, bare=(), columns=1, rows=1):
     """Cuts from lower to upper metal at (x, y), with pads big enough for the minimum area rules
     on every metal but those in bare."""
     stack = layout.create_cell("via_stack", "SG13_dev",
-                               {"b_layer": lower, "t_layer": upper, "vn_columns": 1, "vn_rows": 1})
+                               {"b_layer": lower, "t_layer": upper, "vn_columns": columns, "vn_rows": rows})
     cell.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(x, y)))
     first, last = METALS.index(lower), METALS.index(upper)
     for name in METALS[first:last + 1]:
@@ -108,6 +128,7 @@ def transistor(kind, w, l, ng):
         box(cell, "Cont", middle - 0.08, g_bar[0] + 0.09, middle + 0.08, g_bar[0] + 0.25)
     box(cell, "Metal1", min(0, ends[0]), g_bar[0], width, g_bar[1])
 
+    drains[name] = [strip.center().x for strip in strips[1::2]]
     middle = lambda bar: (bar[0] + bar[1]) / 2  # noqa: E731
     ports = {"g": (width / 2 - STRAP, middle(g_bar)), "a": (width / 2, middle(a_bar)),
              "b": (width / 2 + STRAP, middle(b_bar))}
@@ -126,6 +147,29 @@ def tap(kind):
     middle = device.dbbox().center()
     footprints[name] = (device.dbbox().width(), device.dbbox().height(), {"t": (middle.x, middle.y)})
     return cell, footprints[name]
+
+
+def dummy(kind, w, l):
+    """One finger with gate, drain and source joined on its far side, for the end of a row."""
+    device, (width, height, ports) = transistor(kind, w, l, 1)
+    name = f"{device.name}_tied"
+    if layout.has_cell(name):
+        return layout.cell(name), footprints[name]
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    box(cell, "Metal1", width - 0.36, -0.62, width, height)
+    footprints[name] = (width, height, ports)
+    return cell, footprints[name]
+
+
+def put(cell, device, x, lower, mirror=False, channel=1.6, gap=0.4):
+    """The device below the channel, or flipped above it, with its bars towards the channel."""
+    device, (width, height, _) = device
+    y = -gap - height if lower else channel + gap + height
+    code = {(True, False): db.DTrans.R0, (True, True): db.DTrans.M90,
+            (False, False): db.DTrans.M0, (False, True): db.DTrans.R180}[lower, mirror]
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(code, x + (width if mirror else 0), y)))
+    return (x, x + width, y)
 
 
 class Block:
@@ -311,10 +355,237 @@ def divider():
     return block.cell
 
 
+def lo_driver():
+    """Four equal inverter chains. In each, the nmos row lies below a channel and the pmos row
+    above it, with every device's gate and drain bars facing the channel."""
+    chain = layout.create_cell("lo_driver_chain")
+    channel, gap, spacing, rail = 1.6, 0.4, 1.2, 4.0
+    middle = channel / 2
+    stages = [[transistor(kind, width * fingers, length, fingers) for kind, width, length, fingers in pair]
+              for pair in DRIVER.values()]
+    columns = [max(device[1][0] for device in pair) for pair in stages]
+    starts = [sum(columns[:index]) + spacing * index for index in range(len(columns))]
+    starts = [x - starts[-1] - columns[-1] / 2 for x in starts]
+
+    # devices, with a tied finger of the neighbour's width at each row end
+    sizes = list(DRIVER.values())
+    placed = []
+    for row, lower in ((0, True), (1, False)):
+        for pair, x in zip(stages, starts):
+            placed.append((lower, put(chain, pair[row], x, lower)))
+        outer, inner = dummy(*sizes[0][row][:3]), dummy(*sizes[-1][row][:3])
+        placed.append((lower, put(chain, outer, starts[0] - spacing - outer[1][0], lower, mirror=True)))
+        placed.append((lower, put(chain, inner, starts[-1] + columns[-1] + spacing, lower)))
+
+    # sources down or up to the rails
+    vss_top = min(y - 0.62 for lower, (_, _, y) in placed if lower)
+    vdd_bottom = max(y + 0.62 for lower, (_, _, y) in placed if not lower)
+    for lower, (left, right, y) in placed:
+        if lower:
+            box(chain, "Metal1", left, vss_top - 0.5, right, y - 0.3)
+        else:
+            box(chain, "Metal1", left, y + 0.3, right, vdd_bottom + 0.5)
+
+    # gate strips across the channel, left of each stage
+    for x in starts:
+        box(chain, "Metal1", x - 0.6, -gap - 0.36, x + 0.1, -gap)
+        box(chain, "Metal1", x - 0.6, channel + gap, x + 0.1, channel + gap + 0.36)
+        box(chain, "Metal1", x - 0.6, -gap - 0.36, x - 0.2, channel + gap + 0.36)
+    bottom = vss_top - rail
+    via(chain, starts[0] - 0.4, middle, "Metal1", "Metal3")
+    box(chain, "Metal3", starts[0] - 0.65, bottom, starts[0] - 0.15, middle)
+
+    # drains strapped on Metal2 to a bar in the channel, which runs on to the next gate strip
+    for index, (pair, x) in enumerate(zip(stages, starts)):
+        points = set()
+        for device, bar in zip(pair, (-gap - 0.82, channel + gap + 0.82)):
+            for drain in drains[device[0].name]:
+                via(chain, x + drain, bar, "Metal1", "Metal2", columns=2)
+                box(chain, "Metal2", x + drain - 0.24, bar, x + drain + 0.24, middle)
+                points.add(x + drain)
+        end = starts[index + 1] - 0.4 if index + 1 < len(starts) else max(points) + 0.24
+        box(chain, "Metal2", min(points) - 0.24, middle - 0.4, end, middle + 0.4)
+        if index + 1 < len(starts):
+            via(chain, end, middle, "Metal1", "Metal2")
+
+    # last stage's drains up through the pmos row on a wide Metal5 strap
+    top = vdd_bottom + rail + 0.6
+    for x in sorted(points):
+        via(chain, x, middle, "Metal2", "Metal5", rows=2)
+    box(chain, "Metal5", min(points) - 0.35, middle - 0.4, max(points) + 0.35, top)
+
+    # chains mirrored about the centre, outputs under the coupling capacitors of switch_quad if they fit
+    cell = layout.create_cell("lo_driver")
+    span = chain.dbbox()
+    pitch = max(CG + 3.0, span.width() + 2.0, 2 * span.right + 2.0)
+    entry = starts[0] - 0.4
+    for index, phase in enumerate(PHASES):
+        centre = pitch * (index - 1.5)
+        side = 1 if centre < 0 else -1
+        code = db.DTrans.R0 if side > 0 else db.DTrans.M90
+        cell.insert(db.DCellInstArray(chain.cell_index(), db.DTrans(code, centre, 0)))
+        box(cell, "Metal3", centre + side * entry - 0.25, bottom, centre + side * entry + 0.25, bottom + 0.6)
+        label(cell, "Metal3", f"in_{phase}", centre + side * entry, bottom + 0.3, size=0.25)
+        label(cell, "Metal5", f"out_{phase}", centre, top - 1.0, size=1.0)
+
+    # rails on Metal1 and Metal2 over the taps, one well from 0.6 um below the pmos diffusion
+    left, right = round(cell.dbbox().left - 1.0, 1), round(cell.dbbox().right + 1.0, 1)
+    length = right - left
+    for net, low in (("vss", bottom), ("vdd", vdd_bottom)):
+        box(cell, "Metal1", left, low, right, low + rail)
+        box(cell, "Metal2", left, low, right, low + rail)
+        segments = int(length // 10)
+        for index in range(segments):
+            via(cell, round(left + length * (index + 0.5) / segments, 1), low + rail / 2, "Metal1", "Metal2",
+                columns=20, rows=8)
+        label(cell, "Metal2", net, left + 2.0, low + rail / 2, size=1.0)
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{length - 2.0:.2f}u", "l": "0.78u"})
+    cell.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(left + 1.0, bottom + rail / 2 - 0.39)))
+    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{length - 2.0:.2f}u", "l": "1u"})
+    cell.insert(db.DCellInstArray(ntap.cell_index(), db.DTrans(left + 1.0, vdd_bottom + rail / 2 - 0.5)))
+    box(cell, "NWell", left, channel + gap + 0.72, right, top)
+    return cell
+
+
+def lo_input():
+    """Two mirrored sides, lo_p on the left driving ckb and lo_n on the right driving ck. In each side
+    the stages run from the outer end towards the centre line, nmos below a channel and pmos above it,
+    with the coupling capacitor on top and the outputs leaving at the bottom edge."""
+    side = layout.create_cell("lo_input_side")
+    channel, gap, spacing, rail, well_gap = 1.6, 0.4, 1.2, 4.0, 2.8
+    middle = channel / 2
+    sizes = [INPUT[net] for net in "abc"]
+    stages = [[transistor(kind, width * fingers, length, fingers) for kind, width, length, fingers in pair]
+              for pair in sizes]
+    hold = transistor(*INPUT["hold"])
+    columns = [max(device[1][0] for device in pair) for pair in stages]
+    columns[1] = max(columns[1], stages[1][0][1][0] + spacing + hold[1][0])
+
+    # columns from the centre line outwards; the second and third stages sit further apart,
+    # because their wells are on different rails (NW.b1)
+    outer = [dummy(*size[:3]) for size in sizes[0]]
+    inner = [dummy(*size[:3]) for size in sizes[-1]]
+    starts = [-0.6 - max(device[1][0] for device in inner) - spacing - columns[2]]
+    starts.insert(0, starts[0] - well_gap - columns[1])
+    starts.insert(0, starts[0] - spacing - columns[0])
+    row_left = starts[0] - spacing - max(device[1][0] for device in outer) - 0.6
+    resistor_x = row_left - 1.0
+    left = resistor_x - 1.0
+    well = starts[1] + columns[1] + well_gap / 2
+
+    # devices, with a tied finger at each row end and the hold switch beside the second nmos
+    placed = []
+    for row, lower in ((0, True), (1, False)):
+        for pair, x in zip(stages, starts):
+            placed.append((lower, put(side, pair[row], x, lower)))
+        placed.append((lower, put(side, outer[row], starts[0] - spacing - outer[row][1][0], lower, mirror=True)))
+        placed.append((lower, put(side, inner[row], starts[-1] + columns[-1] + spacing, lower)))
+    hold_x = starts[1] + stages[1][0][1][0] + spacing
+    placed.append((True, put(side, hold, hold_x, True)))
+
+    # sources down or up to the rails
+    vss_top = min(y - 0.62 for lower, (_, _, y) in placed if lower)
+    vdd_bottom = max(y + 0.62 for lower, (_, _, y) in placed if not lower)
+    bottom, top = vss_top - rail, vdd_bottom + rail
+    for lower, (low, high, y) in placed:
+        if lower:
+            box(side, "Metal1", low, vss_top - 0.5, high, y - 0.3)
+        else:
+            box(side, "Metal1", low, y + 0.3, high, vdd_bottom + 0.5)
+
+    # gate strips across the channel, left of each stage
+    for x in starts:
+        box(side, "Metal1", x - 0.6, -gap - 0.36, x + 0.1, -gap)
+        box(side, "Metal1", x - 0.6, channel + gap, x + 0.1, channel + gap + 0.36)
+        box(side, "Metal1", x - 0.6, -gap - 0.36, x - 0.2, channel + gap + 0.36)
+
+    # drains strapped on Metal2 to a bar in the channel, which runs on to the next gate strip;
+    # the first bar starts at the feedback resistor
+    outputs = [[] for _ in stages]
+    for index, (pair, x) in enumerate(zip(stages, starts)):
+        for device, bar in zip(pair, (-gap - 0.82, channel + gap + 0.82)):
+            outputs[index] += [(x + drain, bar) for drain in drains[device[0].name]]
+    outputs[1] += [(hold_x + drain, -gap - 0.82) for drain in drains[hold[0].name]]
+    for index, points in enumerate(outputs):
+        for x, bar in points:
+            via(side, x, bar, "Metal1", "Metal2", columns=2)
+            box(side, "Metal2", x - 0.24, bar, x + 0.24, middle)
+        xs = [x for x, _ in points]
+        first = resistor_x - 0.24 if index == 0 else min(xs) - 0.24
+        end = starts[index + 1] - 0.4 if index + 1 < len(starts) else max(xs) + 0.24
+        box(side, "Metal2", first, middle - 0.4, end, middle + 0.4)
+        if index + 1 < len(starts):
+            via(side, end, middle, "Metal1", "Metal2")
+
+    # output down through the nmos row on a wide Metal5 strap
+    xs = sorted({x for x, _ in outputs[-1]})
+    for x in xs:
+        via(side, x, middle, "Metal2", "Metal5", rows=2)
+    output = (xs[0] - 0.35, xs[-1] + 0.35)
+    box(side, "Metal5", output[0], bottom, output[1], middle + 0.4)
+
+    # hold gate down to the bottom edge on Metal3, clear of its drain strap
+    hold_gate = (hold_x - 0.35, -gap - 0.18)
+    box(side, "Metal1", hold_x - 0.59, -gap - 0.36, hold_x + 0.1, -gap)
+    via(side, *hold_gate, "Metal1", "Metal3")
+    box(side, "Metal3", hold_gate[0] - 0.25, bottom, hold_gate[0] + 0.25, hold_gate[1])
+
+    # rails on Metal1 and Metal2 over their taps; vddl in the outer well, vdda in the inner one
+    # that the mirrored side continues, and vddl carried across both on Metal3
+    def rail_piece(low, high, y, tap_kind, upper="Metal2"):
+        box(side, "Metal1", low, y, high, y + rail)
+        box(side, "Metal2", low, y, high, y + rail)
+        segments = max(1, int((high - low) // 10))
+        for index in range(segments):
+            x = round(low + (high - low) * (index + 0.5) / segments, 1)
+            count = min(20, int(((high - low) / segments - 1.0) / 0.41))
+            via(side, x, y + rail / 2, "Metal1", upper, columns=count, rows=8)
+        size = "1u" if tap_kind == "ntap1" else "0.78u"
+        strip = layout.create_cell(tap_kind, "SG13_dev", {"w": f"{high - low - 2.0:.2f}u", "l": size})
+        height = 1.0 if tap_kind == "ntap1" else 0.78
+        side.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(low + 1.0, y + rail / 2 - height / 2)))
+
+    rail_piece(left, 0, bottom, "ptap1")
+    rail_piece(row_left, well - 0.3, vdd_bottom, "ntap1", upper="Metal3")
+    rail_piece(well + 0.3, 0, vdd_bottom, "ntap1")
+    box(side, "Metal3", row_left, vdd_bottom, 0, top)
+    box(side, "NWell", row_left, channel + gap + 0.72, well - 1.0, top)
+    box(side, "NWell", well + 1.0, channel + gap + 0.72, 0, top)
+
+    # coupling capacitor above, its bottom plate fed from the first gate strip and the resistor
+    cap_size = INPUT["cap"]
+    cap_x, cap_y = row_left, top + 1.2
+    cap = layout.create_cell("cmim", "SG13_dev", {"w": f"{cap_size:g}u", "l": f"{cap_size:g}u"})
+    side.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(cap_x, cap_y)))
+    gate = (starts[0] - 0.4, channel + gap + 0.18)
+    via(side, *gate, "Metal1", "Metal5")
+    box(side, "Metal5", gate[0] - 0.24, gate[1], gate[0] + 0.24, cap_y)
+
+    width, length = INPUT["feedback"]
+    resistor = layout.create_cell("rppd", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u"})
+    side.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(resistor_x - width / 2, middle + 0.28)))
+    via(side, resistor_x, middle, "Metal1", "Metal2")
+    via(side, resistor_x, middle + length + 0.56, "Metal1", "Metal5")
+    box(side, "Metal5", resistor_x - 0.24, middle + length + 0.32, cap_x, middle + length + 0.8)
+
+    # sides mirrored about the centre line, pins along the bottom edge
+    cell = layout.create_cell("lo_input")
+    for code, names in ((db.DTrans.R0, ("lo_p", "ckb", "hold")), (db.DTrans.M90, ("lo_n", "ck", "hold_late"))):
+        cell.insert(db.DCellInstArray(side.cell_index(), db.DTrans(code, 0, 0)))
+        sign = 1 if code == db.DTrans.R0 else -1
+        label(cell, "TopMetal1", names[0], sign * (cap_x + cap_size / 2), cap_y + cap_size / 2, size=1.0)
+        label(cell, "Metal5", names[1], sign * sum(output) / 2, bottom + 1.0, size=1.0)
+        label(cell, "Metal3", names[2], sign * hold_gate[0], bottom + 0.3, size=0.25)
+    label(cell, "Metal2", "vss", left + 2.0, bottom + rail / 2, size=1.0)
+    label(cell, "Metal2", "vdda", 0, vdd_bottom + rail / 2, size=1.0)
+    label(cell, "Metal3", "vddl", row_left + 2.0, vdd_bottom + rail / 2, size=1.0)
+    return cell
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (switch_quad, divider):
+    for draw in (switch_quad, divider, lo_driver, lo_input):
         top = draw()
         top.write(str(out / f"{top.name}.gds"))
         print(f"{top.name}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

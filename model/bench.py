@@ -163,14 +163,10 @@ def network_figures(here, vdd):
     lo_start = readings.settled_after(ends, np.abs(i_mean + 1j * q_mean), abs(base["x_load"]),
                                       scalars["en_lo"], LO_BAND_DB)
 
-    # drivers: the release with every output high, then the pulse duty
-    drive = sum(columns[f"drv_{name}"] for name in ("ip", "qp", "in", "qn"))
-    ends, drive_mean = readings.period_means(time, drive, PERIOD, 0.0, first[1])
-    high = np.nonzero(drive_mean > 2.5 * vdd)[0]
-    if not len(high):
-        raise BenchError("the drivers never leave their disabled state")
-    release = float(ends[high[-1]] - ends[high[0]] + PERIOD)
-    duty = readings.level(time, columns["drv_ip"], *first) / vdd
+    # drivers: the release with every output high, if the input buffer gives one, then the
+    # pulse duty
+    drives = {name: columns[f"drv_{name}"] for name in ("ip", "qp", "in", "qn")}
+    release, duty = readings.driver_release(time, drives, vdd, PERIOD, first[1], first)
 
     gate_mean = readings.level(time, columns["gate_bias"], *first)
     gate_late = readings.level(time, columns["gate_bias"], *second)

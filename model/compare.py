@@ -63,7 +63,7 @@ def record(corner, transistor_log, model_log):
     rows = compare(transistor, model)
     bounds = {row[0]: row[2] for row in COMPARED}
     lines = [f"# whole circuit on transistors against the model at {corner}, tone at LO + 2 MHz, "
-             f"schematic with the drawn divider and switch quad extracted, written by make lo-plus-2mhz",
+             f"schematic with the drawn LO chain and switch quad extracted, written by make lo-plus-2mhz",
              f"# {'figure':<22} {'transistors':>12} {'model':>10} {'model - tr.':>12}  within"]
     for name, circuit, modelled, gap, agrees in rows:
         lines.append(f"# {name:<22} {circuit:>12.4f} {modelled:>10.4f} {gap:>+12.4f}  "

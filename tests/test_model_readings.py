@@ -147,3 +147,39 @@ def test_period_means():
     assert means[:5] == pytest.approx(0.3, abs=2e-3)
     assert means[5] == pytest.approx(0.8, abs=2e-3)
     assert means[6:] == pytest.approx(1.3, abs=2e-3)
+
+
+def driver_record(release_periods, duty, stuck=None):
+    """Four driver outputs at 1.2 V: all high from 10 ns for release_periods LO
+    periods, then one-hot pulses of the given duty, or all stuck at one level."""
+    period = 1 / 2.14e9
+    time = np.linspace(0, 40e-9, 160001)
+    drives = {}
+    for index, name in enumerate(("ip", "qp", "in", "qn")):
+        phase = ((time - 10e-9) / period - index / 4) % 1
+        wave = np.where(phase < duty, 1.2, 0.0)
+        wave = np.where(time < 10e-9 + release_periods * period, 1.2, wave)
+        wave = np.where(time < 10e-9, 0.0, wave)
+        drives[name] = np.full_like(time, stuck) if stuck is not None else wave
+    return time, drives, period
+
+
+def test_driver_release_counts_the_periods_with_every_output_high():
+    time, drives, period = driver_record(6, 0.3)
+    release, duty = readings.driver_release(time, drives, 1.2, period, 40e-9, (25e-9, 40e-9))
+    assert release == pytest.approx(6 * period, abs=1.01 * period)
+    assert duty == pytest.approx(0.3, abs=0.01)
+
+
+def test_driver_release_is_zero_without_a_common_high():
+    time, drives, period = driver_record(0, 0.35)
+    release, duty = readings.driver_release(time, drives, 1.2, period, 40e-9, (25e-9, 40e-9))
+    assert release == 0.0
+    assert duty == pytest.approx(0.35, abs=0.01)
+
+
+@pytest.mark.parametrize("stuck", [0.0, 1.2])
+def test_driver_outputs_that_do_not_pulse_fail(stuck):
+    time, drives, period = driver_record(0, 0.3, stuck=stuck)
+    with pytest.raises(readings.ReadingError):
+        readings.driver_release(time, drives, 1.2, period, 40e-9, (25e-9, 40e-9))

@@ -1,12 +1,13 @@
 switch gate bias after the lo chain starts, each driver output emulated by its mean
 * The drive repeats the mean of what the network bench saw from lo_core: every driver
-* output high for the release time, then the mean of its pulses (duty times vdd),
+* output high for the release time, if any, then the mean of its pulses (duty times vdd),
 * through the driver's output resistance. The gate bias recovers over tens of ns
 * through Rb, Cg and the gate bias node, which only the mean of the pulses reaches;
 * driving the pulses themselves costs minutes. The model bench sets release and duty
 * from its network run.
 .param vgate=0.45 release=6n duty=0.25
 .param edge=30p start=10n
+.param level={release > 0 ? vdd : duty * vdd} hold={max(release, edge)}
 .option method=gear reltol=1e-4
 
 vdd vdd_emf 0 {vdd}
@@ -27,10 +28,10 @@ xbalun rf_port rf_p rf_n balun
 xlnta vdda 0 en ib_lnta rf_p rf_n lna_p lna_n lnta
 
 * driver outputs: the release, then the mean of the pulses
-vdrv_ip drv_ip 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+release} {vdd} {start+release+edge} {duty*vdd})
-vdrv_qp drv_qp 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+release} {vdd} {start+release+edge} {duty*vdd})
-vdrv_in drv_in 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+release} {vdd} {start+release+edge} {duty*vdd})
-vdrv_qn drv_qn 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+release} {vdd} {start+release+edge} {duty*vdd})
+vdrv_ip drv_ip 0 pwl(0 0 {start} 0 {start+edge} {level} {start+edge+hold} {level} {start+2*edge+hold} {duty*vdd})
+vdrv_qp drv_qp 0 pwl(0 0 {start} 0 {start+edge} {level} {start+edge+hold} {level} {start+2*edge+hold} {duty*vdd})
+vdrv_in drv_in 0 pwl(0 0 {start} 0 {start+edge} {level} {start+edge+hold} {level} {start+2*edge+hold} {duty*vdd})
+vdrv_qn drv_qn 0 pwl(0 0 {start} 0 {start+edge} {level} {start+edge+hold} {level} {start+2*edge+hold} {duty*vdd})
 rdrv_ip drv_ip lo_ip 30
 rdrv_qp drv_qp lo_qp 30
 rdrv_in drv_in lo_in 30

@@ -8,13 +8,20 @@ options = pya.LoadLayoutOptions()
 options.cell_conflict_resolution = pya.LoadLayoutOptions.RenameCell
 
 layout = pya.Layout()
-for name in ("switch_quad", "divider"):
+names = ("switch_quad", "lo_driver", "divider", "lo_input")
+for name in names:
     layout.read(f"{folder}/{name}.gds", options)
 top = layout.create_cell("core")
-quad, divider = layout.cell("switch_quad"), layout.cell("divider")
-top.insert(pya.DCellInstArray(quad.cell_index(), pya.DTrans()))
-right = quad.dbbox().right + 10 - divider.dbbox().left
-top.insert(pya.DCellInstArray(divider.cell_index(), pya.DTrans(right, quad.dbbox().bottom - divider.dbbox().bottom)))
+
+# switch quad on top, then the driver, divider and input buffer below it, centred
+bottom = None
+for name in names:
+    cell = layout.cell(name)
+    box = cell.dbbox()
+    x = -box.center().x
+    y = 0 if bottom is None else bottom - 10 - box.top
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    bottom = y + box.bottom
 combined = "build/layout/core_view.gds"
 layout.write(combined)
 
@@ -26,4 +33,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image("doc/figures/core_layout.png", 1400, 480)
+view.save_image("doc/figures/core_layout.png", 1000, 960)

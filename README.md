@@ -18,7 +18,7 @@ The datasheet (`doc/datasheet.md`) is the reference for the macro's pins, operat
 
 The macro (`circuits/nonquad_macro.spice`) holds the analog top (`circuits/nonquad.spice`) and the routed sequencer (`rtl/sequencer.sv`, written as SPICE on the kit's cells in `circuits/sequencer.spice`). The four enables are internal nets between the two. Every analog testbench instantiates the analog top and drives the enables itself, so that a block is brought up on the bench's own schedule.
 
-`lo_core` holds lo_input, divider, lo_driver and switch_quad, with the input buffer's self-biased stage behind a supply switch. The switch gates are biased through Rb at vcm_bb plus half of the vg pin (`gate_bias`, fed by the bias block), so the switches turn on at the same point of the gate swing at both ends of the temperature range. The coils are lumped models with a Q of 10 at 2140 MHz.
+`lo_core` holds lo_input, divider, lo_driver and switch_quad, with the input buffer's first two stages behind a supply switch. The switch gates are biased through Rb at vcm_bb plus half of the vg pin (`gate_bias`, fed by the bias block), so the switches turn on at the same point of the gate swing at both ends of the temperature range. The coils are lumped models with a Q of 10 at 2140 MHz.
 
 ## Results
 
@@ -99,14 +99,18 @@ The enables en_bias, en_tia, en_lnta and en_lo are internal nets of the macro, d
 
 ## Drawn core
 
-`layout/core.py` draws the divider and the switch quad, with its coupling capacitors and bias resistors, from the kit's PCells (`make layout` writes the GDS under `build/layout/`). The eight switches sit in one common-centroid row, Cg and Rb are rows of four with a dummy at each end, the four phases are mirrored about the centre, and every gate runs in a full-length track of one Metal3 channel between vss shields, so each phase has the same wire. In `signoff/core.toml` both cells have zero DRC errors and an LVS match, and lo_core with both extracted is one-hot at its four corners. The rows of `signoff/nonquad.toml` simulate both blocks from their extraction.
+`layout/core.py` draws the whole LO chain (lo_input, divider, lo_driver) and the switch quad, with its coupling capacitors and bias resistors, from the kit's PCells (`make layout` writes the GDS under `build/layout/`). The eight switches sit in one common-centroid row, Cg and Rb are rows of four with a dummy at each end, the four phases are mirrored about the centre, and every gate runs in a full-length track of one Metal3 channel between vss shields, so each phase has the same wire. lo_driver holds four copies of one drawn chain, mirrored about the centre in the order of the coupling capacitors, each output under its capacitor, with a tied dummy at both ends of every row. The two sides of lo_input are mirror images of one drawn side. Each stage of lo_input and lo_driver is one multi-finger PCell, which the extraction writes finger by finger, as the schematics do. In `signoff/core.toml` the four cells have zero DRC errors and an LVS match, and lo_core with all four extracted is one-hot at its four corners. The rows of `signoff/nonquad.toml` simulate all four from their extraction.
 
-| Cell | Size | Area | Wiring, extracted |
-|---|---|---|---|
-| switch_quad | 208.2 x 82.0 um | 17064 um2 | 49.5 to 49.7 fF on each gate |
-| divider | 30.7 x 27.4 um | 841 um2 | 15.8 to 16.5 fF on each output, 9.3 to 9.5 fF on ck and ckb |
+| Cell | Size | Wiring, extracted (total on the net) |
+|---|---|---|
+| switch_quad | 208.2 x 82.0 um | 49.5 to 49.7 fF on each gate |
+| lo_input | 71.0 x 47.1 um | 8.55 fF on ck and on ckb, 21.8 fF on each first-stage output, 14.4 fF on each second-stage output |
+| divider | 30.7 x 27.4 um | 17.3 to 18.0 fF on each output, 9.3 to 9.5 fF on ck and ckb |
+| lo_driver | 158.0 x 19.9 um | 6.34 to 6.36 fF on each input, 13.64 fF on each output |
 
-![Drawn switch quad and divider](doc/figures/core_layout.png)
+The wiring figures are sums of the capacitances that `signoff extract signoff/core.toml CELL` writes for each net in `build/extracted/CELL.spice`. The nets between the cells are not drawn.
+
+![Drawn LO chain and switch quad](doc/figures/core_layout.png)
 
 The picture is drawn by `klayout -zz -r doc/figures/core_layout.py` after `make layout`.
 

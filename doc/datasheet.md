@@ -84,7 +84,7 @@ The plots are drawn by `python -m nonquad.plots RUN_FOLDER doc/figures`, from th
 | `iq_phase_samples.png` | histogram of the I/Q phase error of the row's mismatch samples, beside the mean and 3 sigma of the 200-sample runs | the iq_phase samples of the run, and `runs/iq_phase_200_*.txt` |
 | `lo_phases_tt.png` | divider outputs and switch gates at tt | the frontend testbench's record at tt |
 | `vg_sweep.png` | Gc and noise figure against vg at tt and slow_cold | `runs/vg_sweep.txt` |
-| `core_layout.png` | the drawn switch quad and divider | `klayout -zz -r doc/figures/core_layout.py` after `make layout` |
+| `core_layout.png` | the drawn switch quad, lo_driver, divider and lo_input | `klayout -zz -r doc/figures/core_layout.py` after `make layout` |
 
 The plots below were drawn from the clean-clone CI run on commit d8b31b0 and from `runs/lo_plus_2mhz_*.txt`, `runs/iq_phase_200_*.txt` and `runs/vg_sweep.txt`, and the results tables from the same run.
 
@@ -98,7 +98,7 @@ The plots below were drawn from the clean-clone CI run on commit d8b31b0 and fro
 
 ![Gc and noise figure against vg](figures/vg_sweep.png)
 
-![Drawn switch quad and divider](figures/core_layout.png)
+![Drawn LO chain and switch quad](figures/core_layout.png)
 
 ## Tank detuning
 
