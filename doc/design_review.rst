@@ -219,7 +219,7 @@ The plan was reviewed twice before design, the first landing once after it (case
      - Balanced driver stages; the pulse width comes from the divider and the gate bias.
      - ``iq_phase`` (``on_time_*_pct``, ``overlap_ps``).
    * - D18
-     - At slow_cold with vdda at 1.04 V the chain is not one-hot. The divider's winning output reaches about 0.83 V and the losing output of the active latch, held against its own pull-up, about 0.5 V, and the input buffer's CK and CKB lean low (both low for 17% of the period). Stronger first driver stages, 16 um regenerative devices, 18 um pull-ups and a second input stage with more NMOS each stopped the divider or left it dividing wrongly.
+     - At slow_cold with vdda at 1.04 V the chain is not one-hot at 4.34 GHz; at 4.22 GHz it is one-hot with no dead time, but the testbench stops with a gate's mean 3.92 mV from vg. The divider's winning output reaches about 0.83 V and the losing output of the active latch, held against its own pull-up, about 0.5 V, and the input buffer's CK and CKB lean low (both low for 17% of the period). Stronger first driver stages, 16 um regenerative devices, 18 um pull-ups and a second input stage with more NMOS each stopped the divider or left it dividing wrongly.
      - high
      - None yet (pending). A divider whose losing output is not held by a device ratio, or an input buffer with gain at slow_cold that does not depend on two stages' trip points agreeing, is the next step.
      - ``make lo-corners`` (``slow_cold_1p04_*``), which exits 1 while the case is open.

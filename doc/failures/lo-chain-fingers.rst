@@ -22,7 +22,7 @@ A driver whose every stage leaned toward the device that starts the gate's risin
 Slow_cold at 1.04 V
 -------------------
 
-At slow_cold with vdda at 1.04 V the chain is not one-hot. The divider's winning output reaches only about 0.83 V within a clock half period, and the losing output of the active latch, held by its regenerative device against its own pull-up, sits at about 0.5 V. A first driver stage of 8/8 um in 0.5 um fingers then pulled its output down only to 0.26 V in the pulse, and the second stage never switched. Each change that made the first stage pass the pulse stopped the divider instead:
+At slow_cold with vdda at 1.04 V the chain is not one-hot at 4.34 GHz (a divider output rises three times in a period). At 4.22 GHz it is one-hot with no dead time and 77.9 ps of overlap, but a gate's mean sits 3.92 mV from vg and the testbench stops. The divider's winning output reaches only about 0.83 V within a clock half period, and the losing output of the active latch, held by its regenerative device against its own pull-up, sits at about 0.5 V. A first driver stage of 8/8 um in 0.5 um fingers then pulled its output down only to 0.26 V in the pulse, and the second stage never switched. Each change that made the first stage pass the pulse stopped the divider instead:
 
 - first stages of 12 x 0.75/8 x 0.5 um and 16 x 0.5/8 x 0.5 um: the divider toggled irregularly;
 - regenerative devices of 16 um instead of 8: the divider divided by about five at 1.04 V and toggled irregularly at 1.08 V;
