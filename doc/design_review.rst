@@ -156,7 +156,7 @@ The plan was reviewed twice before design, the first landing once after it (case
    * - S1
      - The I/Q spread was put down to gate area, but the kit draws one length deviation of 2 nm sigma for each device instance whatever its width or fingers. At tt one length sigma on the second driver stage's PMOS moves the error by -0.42 deg, on the last stage's PMOS by -0.27, and one threshold sigma on the first stage's NMOS by -0.24; over the four phases these give 1.12 of the 1.445 deg sigma.
      - high
-     - lo_input and lo_driver were rebuilt and drawn. Every device that times an edge is written with its fingers as separate instances, as Magic writes them; the driver stages are balanced, so no weak device starts a gate's rising edge; the first driver stage has 8 fingers of 1 um a device, because its threshold times the edge on the divider's slow rise. Both blocks are cells of ``signoff/core.toml`` and have layout keys in ``signoff/nonquad.toml``, so the row is judged on the whole LO chain extracted. Eight seeds at tt read a sigma of 0.81 deg, with the driver stages at 0.10 to 0.24 deg each; the row is still missed (fourth attempt, the note on the I/Q phase variance).
+     - lo_input and lo_driver were rebuilt and drawn. Every device that times an edge is written with its fingers as separate instances, as Magic writes them; the driver stages are balanced, so no weak device starts a gate's rising edge; the first driver stage has 8 fingers of 1 um a device, because its threshold times the edge on the divider's slow rise. Both blocks are cells of ``signoff/core.toml`` and have layout keys in ``signoff/nonquad.toml``, so the row is judged on the whole LO chain extracted. The row's 30 seeds read a sigma of 0.694 deg (3 sigma -2.26 to +1.91, against -2.84 to +2.80 before), with the driver stages at 0.16 to 0.21 deg each, the divider at 0.30 and lo_input at 0.44; the row is still missed (fourth attempt, the note on the I/Q phase variance).
      - ``iq_phase`` on its 30 seeds in ``signoff/nonquad.toml`` and ``signoff/core.toml``; the 200-seed records were not repeated on this chain (pending).
    * - S2
      - The LO chain has no margin at slow_cold: a variant with edges about 3% slower lost every gate pulse there, and 90 of 200 mismatch seeds showed gate dead time.
@@ -233,3 +233,13 @@ The plan was reviewed twice before design, the first landing once after it (case
      - medium
      - None yet (pending). An offset of the first stage that holds CK and CKB high with no LO stopped the divider at slow_cold in every value tried.
      - ``make lo-states`` (``runs/lo_states.txt``).
+   * - D21
+     - In the clean-clone CI run on 72c1489 the model's network bench stopped at slow_hot: its first window's converted current moved by 1.03% between halves against 1%, because the chain's start transient had not died by 17 ns.
+     - medium
+     - The windows moved 2.5 ns later (first window from 19.5 ns, the injection from 25.5 ns, the second window from 30 ns, the run to 35.8 ns); the bench then reads 33.21 dB and a wake-up of 0.99 us at slow_hot. The settling check is kept as it is.
+     - Bench ``model`` at every corner.
+   * - D22
+     - In the same run the frontend bench at fast_hot did not finish within its 40 minutes, with the whole LO chain extracted and ``make lo-corners`` sharing the machine, so two rows and the model agreement had no value at that corner.
+     - medium
+     - Every time-out of ``signoff/nonquad.toml`` is doubled (``patience = 2``); the bench's run time stays in the pending list.
+     - Bench ``frontend`` at fast_hot in the next clean-clone run.

@@ -249,6 +249,41 @@ Eight fixed seeds at tt on the whole chain extracted (``signoff sim signoff/core
    * - total
      - 0.808
 
-The driver stages that held most of the spread before (0.60 and 0.44 degrees for the second and third stages over 200 seeds) now read 0.10 to 0.24 degrees each. The same driver with the committed two-stage input buffer in one instance a device read a total sigma of 0.44 degrees on the same eight seeds, with lo_input at 0.61, so eight seeds are a rough guide only and the row's 30 seeds decide. The spread is now shared by every stage, lo_input and the divider holding the most, and a sigma of 0.5 degrees needs about 2.6 times less variance. The next levers are the second stage of lo_input, whose threshold against the first stage's self-bias sets the CK and CKB edges, and the divider, whose pull-ups and sense devices are four and two fingers.
+The driver stages that held most of the spread before (0.60 and 0.44 degrees for the second and third stages over 200 seeds) now read 0.10 to 0.24 degrees each. The same driver with the committed two-stage input buffer in one instance a device read a total sigma of 0.44 degrees on the same eight seeds, with lo_input at 0.61, so eight seeds are a rough guide only and the row's 30 seeds decide. The spread is now shared by every stage, lo_input and the divider holding the most, and a sigma of 0.5 degrees needs about 1.9 times less variance than the 30 seeds below show. The next levers are the second stage of lo_input, whose threshold against the first stage's self-bias sets the CK and CKB edges, and the divider, whose pull-ups and sense devices are four and two fingers.
+
+The row's own 30 seeds, in the clean-clone CI run on commit 72c1489 with the whole LO chain extracted, split as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Mean, deg
+     - Sigma, deg
+   * - lo_input
+     - +0.071
+     - 0.437
+   * - divider
+     - -0.123
+     - 0.303
+   * - driver stage 1
+     - -0.015
+     - 0.207
+   * - driver stage 2
+     - -0.037
+     - 0.185
+   * - driver stage 3
+     - +0.008
+     - 0.208
+   * - driver stage 4
+     - -0.038
+     - 0.156
+   * - gate coupling
+     - -0.041
+     - 0.134
+   * - total
+     - -0.176
+     - 0.694, 3 sigma -2.26 to +1.91 deg
+
+Every seed was one-hot with no dead time, and the overlap at the threshold read 35.3 to 38.1 ps. The row is missed for the fourth time, now by a factor of about 1.4 in sigma, where the third attempt's 30 seeds read 0.945 degrees and its 200 seeds 1.445.
 
 The 200-seed records were not repeated on this chain. A sample now takes about five minutes of CPU, so a corner of 200 seeds costs about 17 CPU hours, and the records in ``runs/`` remain those of the third attempt.

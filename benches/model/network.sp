@@ -53,9 +53,9 @@ xload_in port_in cm_load 0 tia_load
 xload_qp port_qp cm_load 0 tia_load
 xload_qn port_qn cm_load 0 tia_load
 
-* differential current of 50 uA a side into the i ports from 23 ns, for the baseband impedance
-vinject_p inject_p cm_load dc 0 pwl(0 0 23n 0 23.2n 0.5)
-vinject_n inject_n cm_load dc 0 pwl(0 0 23n 0 23.2n -0.5)
+* differential current of 50 uA a side into the i ports from 25.5 ns, for the baseband impedance
+vinject_p inject_p cm_load dc 0 pwl(0 0 25.5n 0 25.7n 0.5)
+vinject_n inject_n cm_load dc 0 pwl(0 0 25.5n 0 25.7n -0.5)
 rinject_p inject_p port_ip 10k
 rinject_n inject_n port_in 10k
 
@@ -105,9 +105,9 @@ echo "vcm_op = $&vcm_op" > network.txt
 echo "gate_bias_op = $&gate_bias_op" >> network.txt
 echo "en_lo = 1.05e-9" >> network.txt
 echo "release = 16e-9" >> network.txt
-echo "first_begin = 17e-9" >> network.txt
-echo "inject = 23.2e-9" >> network.txt
-echo "second_begin = 27.5e-9" >> network.txt
+echo "first_begin = 19.5e-9" >> network.txt
+echo "inject = 25.7e-9" >> network.txt
+echo "second_begin = 30e-9" >> network.txt
 echo "periods = 12" >> network.txt
 destroy all
 
@@ -115,7 +115,7 @@ save v(rf_p) v(rf_n) v(net_p) v(net_n) vmeter_rf_p#branch vmeter_rf_n#branch v(v
 + v(port_ip) v(port_in) v(port_qp) v(port_qn) vmeter_ip#branch vmeter_in#branch vmeter_qp#branch vmeter_qn#branch
 + v(xlo.xswitch.g_ip) v(xlo.xswitch.g_qp) v(xlo.xswitch.g_in) v(xlo.xswitch.g_qn)
 + v(xlo.drv_ip) v(xlo.drv_qp) v(xlo.drv_in) v(xlo.drv_qn)
-tran 2p 33.2n 0 20p
+tran 2p 35.8n 0 20p
 linearize
 let v_pin = v(rf_p) - v(rf_n)
 let v_net = v(net_p) - v(net_n)
