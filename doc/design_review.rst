@@ -161,7 +161,7 @@ The plan was reviewed twice before design, the first landing once after it (case
    * - S2
      - The LO chain has no margin at slow_cold: a variant with edges about 3% slower lost every gate pulse there, and 90 of 200 mismatch seeds showed gate dead time.
      - high
-     - The rebuilt chain, extracted, is one-hot with no dead time at slow_cold (54.8 ps of overlap at the threshold), fs_cold (38.3 ps), fast_hot (29.7 ps) and tt (38.3 ps). The overlap is bounded by the noise figure and by dead time instead of 20 ps; the noise figure at slow_cold read 3.67 dB with 38.7% on-time. At slow_cold with vdda at 1.04 V the chain is not one-hot (case D18), and the 200-seed hand-over record at slow_cold was not repeated.
+     - The rebuilt chain, extracted, is one-hot with no dead time at slow_cold (54.8 ps of overlap at the threshold), fs_cold (38.3 ps), fast_hot (29.7 ps) and tt (38.3 ps). The overlap is bounded by the noise figure and by dead time instead of 20 ps; the noise figure read 2.86 to 4.45 dB over the five corners in the clean-clone run on 72c1489 (4.45 dB at slow_hot, with 37.0% on-time), against 7 dB and the 6.0 dB aimed at. At slow_cold with vdda at 1.04 V the chain is not one-hot (case D18), and the 200-seed hand-over record at slow_cold was not repeated.
      - ``make lo-corners`` (``runs/lo_corners.txt``, with 1.04 V at slow_cold), ``iq_phase`` at every corner, bench ``noise``.
    * - S4
      - The LNTA tank resonates at 2156 MHz at tt, about 2073 MHz at slow_cold and 2252 MHz at fast_hot, so at 2140 MHz its output impedance is reactive away from tt, and the reactive RF node rotates the up-converted baseband current into the other channel (37 to 42% of a current injected into the I TIA inputs leaves by Q at the slow corners). The ``lnta`` bench ends the LNTA in 25 ohm and cannot show it.

@@ -22,43 +22,43 @@ The macro (`circuits/nonquad_macro.spice`) holds the analog top (`circuits/nonqu
 
 ## Results
 
-Every figure below was made by the clean-clone CI run of 2026-12-20 on commit d8b31b0 (`.ci/run`, which runs `signoff run` on `signoff/nonquad.toml` and `signoff/core.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold, unless the row names a make target. The rows of `signoff/nonquad.toml` simulate the drawn divider and switch quad from their layout (capacitance only) and every other block from its schematic. In that run `signoff/core.toml` ended SIGNOFF PASS, and every row of `signoff/nonquad.toml` but the I/Q row was met; the run failed on one planted fault, which the model bench could not judge at slow_cold, and the fault was replaced (case D15 of the design review). The datasheet's results (`doc/datasheet_results.md`) give every row at every corner.
+The figures below come from the clean-clone CI run of 2026-12-21 on commit 72c1489 (`.ci/run`, which runs `signoff run` on `signoff/nonquad.toml` and `signoff/core.toml`), over the corners tt, slow_cold, slow_hot, fast_hot and fs_cold, unless the row names a make target or another run. The rows of `signoff/nonquad.toml` simulate the whole LO chain (lo_input, divider, lo_driver) and the switch quad from their layout (capacitance only) and every other block from its schematic. In that run `signoff/core.toml` ended SIGNOFF PASS. `signoff/nonquad.toml` ended SIGNOFF ERROR: the frontend bench at fast_hot ran past its time-out, and the model bench at slow_hot found its first window unsettled (cases D21 and D22 of the design review). Both are repaired in later commits, and the model's slow_hot figures below are from a single run of the repaired bench (`signoff sim signoff/nonquad.toml model --corner slow_hot`); the frontend's fast_hot figures have not been read on the rebuilt chain, so its worst corners are taken over the other four. The datasheet's results (`doc/datasheet_results.md`) are still those of the run on d8b31b0, because their generator refuses a run with a missing corner.
 
 | Figure | tt | Worst corner | Limit | From |
 |---|---|---|---|---|
-| Conversion gain, RF pins to I output at LO + 2 MHz | 34.40 dB | 32.95 dB (slow_cold) | at least 28 dB | model from block benches |
-| Gain spread over the corners | | 1.68 dB | at most 3 dB | model from block benches |
-| Wake-up, release of pd to the I/Q envelope within 1 dB | 0.91 us | 0.91 us (fs_cold) | at most 2 us | model, sequencer slots and block start-ups |
-| Conversion transconductance Gc, tone at the LO | 33.6 mS | 26.1 mS (slow_cold) | at least 10 mS | whole circuit |
-| Model Gc against the whole circuit | +0.02 dB | +0.10 dB (slow_cold) | within 1 dB | frontend bench, block analyses in the same run |
-| Divider periods not one-hot, last 16 LO periods | 0 | 0 (every corner) | 0 | whole circuit |
-| Receive power | 29.5 mW | 48.2 mW at fast_hot (no limit there) | at most 32 mW at tt | whole circuit |
-| Power-down supply current, LO driven | | 3.72 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit |
-| DSB noise figure at 2 MHz (.noise estimate) | 2.70 dB | 3.61 dB (slow_hot) | at most 7 dB | LNTA and held-on switch with TIAs, baseband impedance from a running lo_core |
-| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -2.84 to +2.80 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, missed; 200 samples at slow_cold read -5.05 to +5.23 deg (`make iq-phase-200`) |
+| Conversion gain, RF pins to I output at LO + 2 MHz | 34.22 dB | 32.67 dB (slow_cold) | at least 28 dB | model from block benches |
+| Gain spread over the corners | | 1.87 dB (fast_hot 34.54 dB against slow_cold) | at most 3 dB | model from block benches |
+| Wake-up, release of pd to the I/Q envelope within 1 dB | 0.94 us | 0.99 us (slow_hot) | at most 2 us | model, sequencer slots and block start-ups |
+| Conversion transconductance Gc, tone at the LO | 33.3 mS | 25.7 mS (slow_cold; fast_hot not read) | at least 10 mS | whole circuit |
+| Model Gc against the whole circuit | +0.02 dB | +0.08 dB (slow_cold; fast_hot not read) | within 1 dB | frontend bench, block analyses in the same run |
+| Divider periods not one-hot, last 16 LO periods | 0 | 0 (four corners; fast_hot not read) | 0 | whole circuit |
+| Receive power | 30.2 mW | 48.2 mW at fast_hot in the run on d8b31b0 (no limit there) | at most 32 mW at tt | whole circuit |
+| Power-down supply current, LO driven | | 3.78 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit |
+| DSB noise figure at 2 MHz (.noise estimate) | 3.12 dB | 4.45 dB (slow_hot) | at most 7 dB | LNTA and held-on switch with TIAs, baseband impedance from a running lo_core |
+| I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -2.26 to +1.91 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, missed (fourth attempt, sigma 0.694 deg) |
 | Differential phase margin, lowest loop, both loads | 68.2 deg | 65.4 deg (fast_hot) | at least 45 deg | biquad |
 | Common-mode phase margin, lowest loop, both loads | 60.3 deg | 56.1 deg (fast_hot) | at least 45 deg | biquad |
 | Bias start-up to 95%, after enable and after a slow supply ramp | 25 ns | 42 ns (slow_hot) | at most 1000 ns | bias with its vcm_bb load |
 | TIA start-up to 10 mV of vcm_bb | 210 ns | 406 ns (slow_cold) | at most 1000 ns | biquad |
 | Sequencer testbench failures, unknown outputs | 0, 0 | | 0 | RTL in Icarus |
 | Sequencer slack, slow and fast corner, 5% derate; routing violations | | 0.402 and 0.141 ns; 0 | at least 0; 0 | routed sequencer |
-| Divider periods not one-hot, drawn core | 0 | 0 (every core corner) | 0 | lo_core with the divider and switch quad extracted |
+| Divider periods not one-hot, drawn core | 0 | 0 (every core corner) | 0 | lo_core with the whole LO chain and switch quad extracted |
 | S11 across the band (stretch) | | -12.2 dB (slow_cold) | at most -10 dB | balun and LNTA |
-| Image rejection, 30 samples (stretch) | 30.8 to 55.5 dB | | at least 35 dB | model, missed on 6 of 30 samples |
+| Image rejection, 30 samples (stretch) | 36.96 to 58.02 dB | | at least 35 dB | model, met on every sample |
 
-Every figure except those of the drawn core, the model's and the sequencer's is from the schematic with the drawn divider and switch quad extracted. The whole circuit with the tone at LO + 2 MHz (`make lo-plus-2mhz`, `runs/lo_plus_2mhz_*.txt`) reads 34.41 dB at tt and 32.82 dB at slow_cold against the model's 34.40 and 32.95 dB, with an I/Q phase error of -0.02 and -0.22 deg; its Q over I gain imbalance of 0.15 dB at slow_cold is not in the model (case D14).
+Every figure except those of the drawn core, the model's and the sequencer's is from the schematic with the drawn LO chain and switch quad extracted. On the third attempt's chain (the drawn divider and switch quad only), the whole circuit with the tone at LO + 2 MHz (`make lo-plus-2mhz`, `runs/lo_plus_2mhz_*.txt`) reads 34.41 dB at tt and 32.82 dB at slow_cold against the model's 34.40 and 32.95 dB, with an I/Q phase error of -0.02 and -0.22 deg; its Q over I gain imbalance of 0.15 dB at slow_cold is not in the model (case D14).
 
-The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.04 dB and 0.004% at every corner. Without a row it also prints, at the switch threshold of each corner's own vcm_bb (vcm_bb + 0.45 V), the gate dead time and overlap:
+The whole-circuit bench reads its figures over two windows, 155 to 175 ns and 175 to 195 ns after `en_lo` rises at 3 ns, which agreed within 0.04 dB and 0.004% at every corner in the run on d8b31b0. Without a row it also prints, at the switch threshold of each corner's own vcm_bb (vcm_bb + 0.45 V), the gate dead time and overlap:
 
 | Corner | Dead time | Overlap |
 |---|---|---|
-| tt | 0 | 14.2 ps |
-| slow_cold | 0 | 7.6 ps |
-| slow_hot | 0 | 8.7 ps |
-| fast_hot | 0 | 12.9 ps |
-| fs_cold | 0 | 10.6 ps |
+| tt | 0 | 36.2 ps |
+| slow_cold | 0 | 56.8 ps |
+| slow_hot | 0 | 53.1 ps |
+| fast_hot | not read | 29.7 ps in `signoff/core.toml`'s lo_core bench |
+| fs_cold | 0 | 38.6 ps |
 
-Against the vg pin, `make vg-sweep` (`runs/vg_sweep.txt`, schematic with the divider and switch quad extracted) reads:
+Against the vg pin, `make vg-sweep` (`runs/vg_sweep.txt`, schematic with the divider and switch quad extracted, on the third attempt's LO chain; not repeated on the rebuilt chain) reads:
 
 | vg set | tt: Gc, gate overlap, NF | slow_cold: Gc, gate dead time or overlap, NF |
 |---|---|---|

@@ -58,7 +58,7 @@ The slot counts are set in the RTL, and the Sequence section of Power-up sequenc
 
 ## Supply current
 
-The frontend testbench runs the whole circuit on transistors, with the drawn divider and switch quad extracted and the other blocks from their schematics, and prints the current of each block's supply branch. The figures below are from the clean-clone CI run on commit d8b31b0, at vg = 0.45 V. Receive power is taken at the vdda pin, through the package feed.
+The frontend testbench runs the whole circuit on transistors and prints the current of each block's supply branch. The figures below are from the clean-clone CI run on commit d8b31b0, at vg = 0.45 V, with the drawn divider and switch quad extracted and the other blocks from their schematics, before the LO chain was rebuilt. On the rebuilt chain, drawn and extracted, the run on commit 72c1489 read a receive power of 30.2 mW at tt with lo_core at 11.0 mA, and lo_core at 8.29, 8.39 and 9.14 mA at slow_cold, slow_hot and fs_cold. Receive power is taken at the vdda pin, through the package feed.
 
 | Block | tt (mA) | slow_cold (mA) | slow_hot (mA) | fast_hot (mA) | fs_cold (mA) |
 |---|---|---|---|---|---|
@@ -116,7 +116,7 @@ The figures are the model bench's in the clean-clone CI run on commit d8b31b0 (s
 
 ## I/Q phase error
 
-The I/Q phase error is taken at the rising edges of the four switch gates, untrimmed, and the specification bounds it to 1.5 degrees at 3 sigma of 30 fixed-seed mismatch samples. The row is not met. In the clean-clone CI run on commit d8b31b0, with the gate bias started settled, the 30 samples at tt read -2.84 to +2.80 degrees (schematic, with the drawn divider and switch quad extracted), which is the third recorded attempt. Longer runs of 200 samples (`make iq-phase-200`, same netlists) read wider, because the row's 30 seeds are a narrow draw.
+The I/Q phase error is taken at the rising edges of the four switch gates, untrimmed, and the specification bounds it to 1.5 degrees at 3 sigma of 30 fixed-seed mismatch samples. The row is not met. In the clean-clone CI run on commit 72c1489, with the whole LO chain drawn and extracted, the 30 samples at tt read -2.26 to +1.91 degrees (sigma 0.694), which is the fourth recorded attempt. Every sample was one-hot with 35.3 to 38.1 ps of overlap at the switch threshold. The spread is now shared by every stage: lo_input 0.44 degrees, the divider 0.30 and the four driver stages 0.16 to 0.21. The longer runs of 200 samples below (`make iq-phase-200`) were taken on the third attempt's chain, with only the divider and switch quad drawn, and have not been repeated on the rebuilt chain.
 
 | Corner | Samples | Sigma | 3 sigma range | Start |
 |---|---|---|---|---|
@@ -124,7 +124,7 @@ The I/Q phase error is taken at the rising edges of the four switch gates, untri
 | slow_cold | 200 | 1.713 deg | -5.05 to +5.23 deg | gate bias settled |
 | fs_cold | 200 | 1.515 deg | -4.47 to +4.62 deg | before the gate bias settled |
 
-Every sample was one-hot. At tt the variance is spread over lo_input and the four driver stages, 16 to 30% each, with the divider at 3%. Most of it comes from the one length deviation that the kit draws for each device instance, whatever its width, in the driver stages that decide the gates' rising edges (case S1 of the design review), so the LO chain is to be rebuilt with those edges decided by strong devices and its fingers drawn as separate instances. At slow_cold 104 of the 200 seeds show dead time between the gates, up to 19.1 ps, with the gate bias started settled. The note on the I/Q phase variance by stage gives the split and its method.
+On that chain the variance was spread over lo_input and the four driver stages, 16 to 30% each, mostly from the one length deviation that the kit draws for each device instance in the driver stages that decided the gates' rising edges (case S1 of the design review), and at slow_cold 104 of the 200 seeds showed dead time between the gates. The note on the I/Q phase variance by stage gives the split, its method and the fourth attempt.
 
 ## Open items
 
