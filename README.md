@@ -70,9 +70,9 @@ Against the vg pin, `make vg-sweep` (`runs/vg_sweep.txt`, schematic with the div
 
 Only 0.45 and 0.55 V keep both corners free of dead time and within 20 ps of overlap; a higher vg buys Gc with overlap and noise. Power moves by less than 0.2% over the sweep.
 
-The I/Q row, the LO chain's start and idle states and the frontend bench's run time are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is printed at the five corners by `make lnta`.
+The I/Q row, the LO chain's start and idle states, the LO chain at 1.04 V at slow_cold, the records not yet repeated on the rebuilt chain and the frontend bench's run time are open; `signoff/pending` gives each reason. The LNTA block's pin Gm at 2140 MHz is printed at the five corners by `make lnta`.
 
-The CI run on d8b31b0 took 42 minutes on 8 cores, with a fresh-clone run of `make` sharing one core for its first 25 minutes, and the clean-clone run on 9e953c4, which ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/nonquad.toml` with every planted fault caught, took 41 minutes alone, against the aim of 30; `signoff/pending` holds that as the frontend bench's run time. Its benches took 195 CPU minutes (`python -m nonquad.cputime`): the frontend bench 10.4 to 17.9 minutes a corner, the noise bench 9.5 minutes a corner on average, the model bench 2 minutes a corner, each of the 30 I/Q samples 0.7 minutes and each of the 30 image-rejection samples 1.3 minutes; the planted faults' reruns come on top. The frontend bench's step control is compared with a forced 2 ps step in the note on the frontend step control.
+With the whole LO chain extracted, the clean-clone run on 72c1489 ran past 80 minutes (its frontend bench at fast_hot past its 40-minute time-out, with `make lo-corners` sharing the machine for the first 35 minutes) and was stopped in its fault reruns. Before the rebuild, the CI run on d8b31b0 took 42 minutes on 8 cores, with a fresh-clone run of `make` sharing one core for its first 25 minutes, and the clean-clone run on 9e953c4, which ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/nonquad.toml` with every planted fault caught, took 41 minutes alone, against the aim of 30; `signoff/pending` holds that as the frontend bench's run time. Its benches took 195 CPU minutes (`python -m nonquad.cputime`): the frontend bench 10.4 to 17.9 minutes a corner, the noise bench 9.5 minutes a corner on average, the model bench 2 minutes a corner, each of the 30 I/Q samples 0.7 minutes and each of the 30 image-rejection samples 1.3 minutes; the planted faults' reruns come on top. The frontend bench's step control is compared with a forced 2 ps step in the note on the frontend step control.
 
 ![Conversion gain against baseband frequency](doc/figures/gain_corners.png)
 

@@ -132,8 +132,9 @@ On that chain the variance was spread over lo_input and the four driver stages, 
 
 | Item | State |
 |---|---|
-| I/Q phase error | missed at tt, and in the 200-sample runs at tt, slow_cold and fs_cold |
-| Image rejection (stretch) | 30.8 to 55.5 dB over the 30 samples at tt, 6 of them below 35 dB, from the gate edges' I/Q error |
-| LO release | CK and CKB are both low for 5.0 ns at tt, 8.2 ns at slow_cold and 5.5 ns at fs_cold after en_lo rises (`runs/lo_states.txt`) |
-| lo_core with no LO | CK and CKB sit 34 to 376 mV inside the rails and lo_core draws 1.8 to 10.6 mA (`runs/lo_states.txt`) |
+| I/Q phase error | missed at tt (3 sigma -2.26 to +1.91 deg on the rebuilt chain), and in the 200-sample runs of the third attempt's chain |
+| Image rejection (stretch) | met on the rebuilt chain, 36.96 to 58.02 dB over the 30 samples at tt |
+| LO release | CK and CKB are both low for 16.1 ps at slow_cold after en_lo rises, against 10.3 ps in steady operation; tt and fs_cold meet it (`runs/lo_states.txt`) |
+| lo_core with no LO | CK and CKB sit at mid-rail at tt, fast_hot and fs_cold and both at vss at slow_cold and slow_hot, the divider does not stand still, and lo_core draws 3.6 to 11.7 mA (`runs/lo_states.txt`) |
+| Supply at 1.04 V | at slow_cold the LO chain is not one-hot at 4.34 GHz (`runs/lo_corners.txt`) |
 | Tank | neither centred nor trimmed |
