@@ -172,6 +172,23 @@ def put(cell, device, x, lower, mirror=False, channel=1.6, gap=0.4):
     return (x, x + width, y)
 
 
+def rails_and_gates(cell, placed, starts, channel=1.6, gap=0.4):
+    """Sources strapped down or up to the rails from each placed device, and a gate strip across
+    the channel left of each stage. Returns the inner edges of the vss and vdd straps."""
+    vss_top = min(y - 0.62 for lower, (_, _, y) in placed if lower)
+    vdd_bottom = max(y + 0.62 for lower, (_, _, y) in placed if not lower)
+    for lower, (left, right, y) in placed:
+        if lower:
+            box(cell, "Metal1", left, vss_top - 0.5, right, y - 0.3)
+        else:
+            box(cell, "Metal1", left, y + 0.3, right, vdd_bottom + 0.5)
+    for x in starts:
+        box(cell, "Metal1", x - 0.6, -gap - 0.36, x + 0.1, -gap)
+        box(cell, "Metal1", x - 0.6, channel + gap, x + 0.1, channel + gap + 0.36)
+        box(cell, "Metal1", x - 0.6, -gap - 0.36, x - 0.2, channel + gap + 0.36)
+    return vss_top, vdd_bottom
+
+
 class Block:
     """A row of devices below a channel of one track for each net, and a mirrored row above it.
     Lower straps run on Metal2 and upper straps on Metal4, so the two rows never share a layer.
@@ -377,20 +394,7 @@ def lo_driver():
         placed.append((lower, put(chain, outer, starts[0] - spacing - outer[1][0], lower, mirror=True)))
         placed.append((lower, put(chain, inner, starts[-1] + columns[-1] + spacing, lower)))
 
-    # sources down or up to the rails
-    vss_top = min(y - 0.62 for lower, (_, _, y) in placed if lower)
-    vdd_bottom = max(y + 0.62 for lower, (_, _, y) in placed if not lower)
-    for lower, (left, right, y) in placed:
-        if lower:
-            box(chain, "Metal1", left, vss_top - 0.5, right, y - 0.3)
-        else:
-            box(chain, "Metal1", left, y + 0.3, right, vdd_bottom + 0.5)
-
-    # gate strips across the channel, left of each stage
-    for x in starts:
-        box(chain, "Metal1", x - 0.6, -gap - 0.36, x + 0.1, -gap)
-        box(chain, "Metal1", x - 0.6, channel + gap, x + 0.1, channel + gap + 0.36)
-        box(chain, "Metal1", x - 0.6, -gap - 0.36, x - 0.2, channel + gap + 0.36)
+    vss_top, vdd_bottom = rails_and_gates(chain, placed, starts, channel, gap)
     bottom = vss_top - rail
     via(chain, starts[0] - 0.4, middle, "Metal1", "Metal3")
     box(chain, "Metal3", starts[0] - 0.65, bottom, starts[0] - 0.15, middle)
@@ -483,21 +487,8 @@ def lo_input():
     hold_x = starts[1] + stages[1][0][1][0] + spacing
     placed.append((True, put(side, hold, hold_x, True)))
 
-    # sources down or up to the rails
-    vss_top = min(y - 0.62 for lower, (_, _, y) in placed if lower)
-    vdd_bottom = max(y + 0.62 for lower, (_, _, y) in placed if not lower)
+    vss_top, vdd_bottom = rails_and_gates(side, placed, starts, channel, gap)
     bottom, top = vss_top - rail, vdd_bottom + rail
-    for lower, (low, high, y) in placed:
-        if lower:
-            box(side, "Metal1", low, vss_top - 0.5, high, y - 0.3)
-        else:
-            box(side, "Metal1", low, y + 0.3, high, vdd_bottom + 0.5)
-
-    # gate strips across the channel, left of each stage
-    for x in starts:
-        box(side, "Metal1", x - 0.6, -gap - 0.36, x + 0.1, -gap)
-        box(side, "Metal1", x - 0.6, channel + gap, x + 0.1, channel + gap + 0.36)
-        box(side, "Metal1", x - 0.6, -gap - 0.36, x - 0.2, channel + gap + 0.36)
 
     # drains strapped on Metal2 to a bar in the channel, which runs on to the next gate strip;
     # the first bar starts at the feedback resistor

@@ -166,7 +166,7 @@ def network_figures(here, vdd):
     # drivers: the release with every output high, if the input buffer gives one, then the
     # pulse duty
     drives = {name: columns[f"drv_{name}"] for name in ("ip", "qp", "in", "qn")}
-    release, duty = readings.driver_release(time, drives, vdd, PERIOD, first[1], first)
+    release, duty = readings.driver_release(time, drives, vdd, PERIOD, first)
 
     gate_mean = readings.level(time, columns["gate_bias"], *first)
     gate_late = readings.level(time, columns["gate_bias"], *second)

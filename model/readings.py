@@ -184,11 +184,11 @@ def settle_time(time, wave, start, band=None, share=None, final=None):
     return float(time[last + 1] - start)
 
 
-def driver_release(time, drives, vdd, period, end, window):
-    """How long every driver output stays high after the release (0 when the input
-    buffer gives no such interval), and the I+ output's mean over window as a share
-    of vdd, which must be that of a pulse."""
-    ends, total = period_means(time, sum(drives.values()), period, 0.0, end)
+def driver_release(time, drives, vdd, period, window):
+    """How long every driver output stays high from the start of the record until the
+    end of window (0 when the input buffer gives no such interval), and the I+
+    output's mean over window as a share of vdd, which must be that of a pulse."""
+    ends, total = period_means(time, sum(drives.values()), period, 0.0, window[1])
     high = np.nonzero(total > 2.5 * vdd)[0]
     release = float(ends[high[-1]] - ends[high[0]] + period) if len(high) else 0.0
     duty = level(time, drives["ip"], *window) / vdd

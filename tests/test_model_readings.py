@@ -166,14 +166,14 @@ def driver_record(release_periods, duty, stuck=None):
 
 def test_driver_release_counts_the_periods_with_every_output_high():
     time, drives, period = driver_record(6, 0.3)
-    release, duty = readings.driver_release(time, drives, 1.2, period, 40e-9, (25e-9, 40e-9))
+    release, duty = readings.driver_release(time, drives, 1.2, period, (25e-9, 40e-9))
     assert release == pytest.approx(6 * period, abs=1.01 * period)
     assert duty == pytest.approx(0.3, abs=0.01)
 
 
 def test_driver_release_is_zero_without_a_common_high():
     time, drives, period = driver_record(0, 0.35)
-    release, duty = readings.driver_release(time, drives, 1.2, period, 40e-9, (25e-9, 40e-9))
+    release, duty = readings.driver_release(time, drives, 1.2, period, (25e-9, 40e-9))
     assert release == 0.0
     assert duty == pytest.approx(0.35, abs=0.01)
 
@@ -182,4 +182,4 @@ def test_driver_release_is_zero_without_a_common_high():
 def test_driver_outputs_that_do_not_pulse_fail(stuck):
     time, drives, period = driver_record(0, 0.3, stuck=stuck)
     with pytest.raises(readings.ReadingError):
-        readings.driver_release(time, drives, 1.2, period, 40e-9, (25e-9, 40e-9))
+        readings.driver_release(time, drives, 1.2, period, (25e-9, 40e-9))

@@ -59,8 +59,8 @@ vinject_n inject_n cm_load dc 0 pwl(0 0 25.5n 0 25.7n -0.5)
 rinject_p inject_p port_ip 10k
 rinject_n inject_n port_in 10k
 
-* The release of en_lo holds every driver output high for 4 to 7 ns, which kicks the
-* gate bias, and the kick takes 30 to 60 ns to decay. The gate bias node is therefore
+* An input buffer that holds every driver output high for some ns after the release of
+* en_lo kicks the gate bias, and the kick takes 30 to 60 ns to decay. The gate bias node is therefore
 * held at the operating point's gate bias through 300 ohm until 16 ns, and each gate
 * likewise until 11 ns, so that the coupling capacitors take their settled charge.
 * A hold that strong flattens the gate pulses, and its release would shift their mean
