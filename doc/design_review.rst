@@ -243,3 +243,8 @@ The plan was reviewed twice before design, the first landing once after it (case
      - medium
      - Every time-out of ``signoff/nonquad.toml`` is doubled (``patience = 2``); the bench's run time stays in the pending list.
      - Bench ``frontend`` at fast_hot in the next clean-clone run.
+   * - D23
+     - Pin tables gave vg's 13 uA without condition; with pd high the pin sees 11.2 kohm to vss and takes about 40 uA.
+     - low
+     - Both cases given; the power-down figure excludes vg.
+     - None: bench ``power_down`` reads vdda only.

@@ -33,7 +33,7 @@ The figures below come from the clean-clone CI run of 2026-12-21 on commit 72c14
 | Model Gc against the whole circuit | +0.02 dB | +0.08 dB (slow_cold; fast_hot not read) | within 1 dB | frontend bench, block analyses in the same run |
 | Divider periods not one-hot, last 16 LO periods | 0 | 0 (four corners; fast_hot not read) | 0 | whole circuit |
 | Receive power | 30.2 mW | 48.2 mW at fast_hot in the run on d8b31b0 (no limit there) | at most 32 mW at tt | whole circuit |
-| Power-down supply current, LO driven | | 3.78 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit |
+| Power-down supply current, LO driven (vdda only, without the vg pin's current) | | 3.78 uA (fast_hot) | at most 10 uA at fast_hot | whole circuit |
 | DSB noise figure at 2 MHz (.noise estimate) | 3.12 dB | 4.45 dB (slow_hot) | at most 7 dB | LNTA and held-on switch with TIAs, baseband impedance from a running lo_core |
 | I/Q phase error of the switch gate edges, 3 sigma of 30 samples | -2.26 to +1.91 deg | (tt only) | within 1.5 deg | lo_core with TIA inputs, missed (fourth attempt, sigma 0.694 deg) |
 | Differential phase margin, lowest loop, both loads | 68.2 deg | 65.4 deg (fast_hot) | at least 45 deg | biquad |
@@ -88,7 +88,7 @@ The plots above and in the datasheet are drawn by `python -m nonquad.plots` from
 | vss | ground | |
 | rf_p, rf_n | input | RF, 100 ohm differential, DC-blocked inside |
 | lo_p, lo_n | input | 4.22 to 4.34 GHz differential sine, 1.2 V peak-to-peak, AC-coupled inside |
-| vg | input | switch gate bias: the gates sit at vcm_bb plus half of vg; the pin sees 11.2 kohm to twice vcm_bb (0.6 V at tt), so at the default 0.45 V it delivers about 13 uA |
+| vg | input | switch gate bias: the gates sit at vcm_bb plus half of vg; the pin sees 11.2 kohm to twice vcm_bb (0.6 V at tt), so at the default 0.45 V about 13 uA flows out of the pin while the bias runs. With pd high the pin sees 11.2 kohm to vss, so a 0.45 V source drives about 40 uA into it. The power-down supply current under Results does not include this current |
 | bb_ip, bb_in, bb_qp, bb_qn | output | I and Q baseband, for a load of 0.1 to 5 pF to vss on each pin and at least 20 kohm differential |
 | vddd | supply | sequencer supply, 1.08 to 1.32 V |
 | pd | input | power-down, active high, asserted asynchronously; high while vddd comes up |

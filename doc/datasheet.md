@@ -13,7 +13,7 @@ The macro (`nonquad_macro`) contains the analog top (`circuits/nonquad.spice`) a
 | vss | ground | common ground |
 | rf_p, rf_n | input | RF input, 100 ohm differential, DC-blocked inside |
 | lo_p, lo_n | input | LO at twice the channel frequency, differential sine, AC-coupled inside |
-| vg | input | switch gate bias. The gates sit at vcm_bb plus half of vg, and the pin sees 11.2 kohm to twice vcm_bb (0.6 V at tt), so at 0.45 V about 13 uA flows out of the pin |
+| vg | input | switch gate bias. The gates sit at vcm_bb plus half of vg, and the pin sees 11.2 kohm to twice vcm_bb (0.6 V at tt), so at 0.45 V about 13 uA flows out of the pin while the bias runs. With pd high the pin sees 11.2 kohm to vss, so a 0.45 V source drives about 40 uA into it |
 | bb_ip, bb_in | output | I baseband, differential |
 | bb_qp, bb_qn | output | Q baseband, differential |
 | pd | input | power-down, active high, asserted asynchronously |
@@ -69,7 +69,7 @@ The frontend testbench runs the whole circuit on transistors and prints the curr
 | TIA, Q | 3.93 | 2.24 | 3.46 | 6.02 | 2.74 |
 | Receive power | 29.5 mW | 15.6 mW | 20.3 mW | 48.2 mW | 19.6 mW |
 
-The receive power must be at most 32 mW at tt. In power-down, with the LO still driven, the same run read 3.72 uA from vdda at fast_hot, against at most 10 uA there. The sequencer's supply vddd is not in these figures.
+The receive power must be at most 32 mW at tt. In power-down, with the LO still driven, the same run read 3.72 uA from vdda at fast_hot, against at most 10 uA there. The current into the vg pin is not included in this figure. The sequencer's supply vddd is not in these figures.
 
 ## Results
 
