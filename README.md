@@ -88,7 +88,7 @@ The plots above and in the datasheet are drawn by `python -m nonquad.plots` from
 | vss | ground | |
 | rf_p, rf_n | input | RF, 100 ohm differential, DC-blocked inside |
 | lo_p, lo_n | input | 4.22 to 4.34 GHz differential sine, 1.2 V peak-to-peak, AC-coupled inside |
-| vg | input | switch gate bias: the gates sit at vcm_bb plus half of vg; the pin sees 11.2 kohm to twice vcm_bb (0.6 V at tt), so at the default 0.45 V about 13 uA flows out of the pin while the bias runs. With pd high the pin sees 11.2 kohm to vss, so a 0.45 V source drives about 40 uA into it. The power-down supply current under Results does not include this current |
+| vg | input | switch gate bias: the gates sit at vcm_bb plus half of vg; the pin sees 11.2 kohm to twice vcm_bb (0.6 V at tt), so at the default 0.45 V about 13 uA flows out of the pin while the bias runs. With pd high the pin sees 11.2 kohm to vss, so a 0.45 V source drives about 40 uA into it |
 | bb_ip, bb_in, bb_qp, bb_qn | output | I and Q baseband, for a load of 0.1 to 5 pF to vss on each pin and at least 20 kohm differential |
 | vddd | supply | sequencer supply, 1.08 to 1.32 V |
 | pd | input | power-down, active high, asserted asynchronously; high while vddd comes up |
